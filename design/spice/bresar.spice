@@ -1,0 +1,45 @@
+* bresar macro
+
+.subckt bresar vinp vinn vref ck_sam en trim4 trim3 trim2 trim1 trim0
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc late level3 level2 level1 level0 vdd vss
+
+* Sampling switches
+xswitch_p vinp topp track vdd vss bootstrap_switch
+xswitch_n vinn topn track vdd vss bootstrap_switch
+
+* C-DAC sides with their drivers
+xdac_p topp cmd_p_hi9 cmd_p_hi8 cmd_p_hi7 cmd_p_hi6 cmd_p_hi5 cmd_p_hi4 cmd_p_hi3 cmd_p_hi2 cmd_p_hi1
++ cmd_p_lo9 cmd_p_lo8 cmd_p_lo7 cmd_p_lo6 cmd_p_lo5 cmd_p_lo4 cmd_p_lo3 cmd_p_lo2 cmd_p_lo1 vddb vssb vref vss cdac_side
+xdac_n topn cmd_n_hi9 cmd_n_hi8 cmd_n_hi7 cmd_n_hi6 cmd_n_hi5 cmd_n_hi4 cmd_n_hi3 cmd_n_hi2 cmd_n_hi1
++ cmd_n_lo9 cmd_n_lo8 cmd_n_lo7 cmd_n_lo6 cmd_n_lo5 cmd_n_lo4 cmd_n_lo3 cmd_n_lo2 cmd_n_lo1 vddb vssb vref vss cdac_side
+
+* Driver rails
+xdac_banks vddb vssb dac_fire level3 level2 level1 level0 vdd vss dac_banks
+
+* Comparator with its banks
+xcomparator topp topn cmp_clk cmp_p cmp_n trim4 trim3 trim2 trim1 trim0 level3 level2 level1 level0 vdd vss comparator_core
+
+* End-of-conversion delay
+xdelay eoc deoc vdd vss delay_line
+
+* Sequencer and level loop
+xcontrol ck_sam en cmp_p cmp_n deoc cmp_clk track dac_fire
++ cmd_p_hi9 cmd_p_hi8 cmd_p_hi7 cmd_p_hi6 cmd_p_hi5 cmd_p_hi4 cmd_p_hi3 cmd_p_hi2 cmd_p_hi1
++ cmd_p_lo9 cmd_p_lo8 cmd_p_lo7 cmd_p_lo6 cmd_p_lo5 cmd_p_lo4 cmd_p_lo3 cmd_p_lo2 cmd_p_lo1
++ cmd_n_hi9 cmd_n_hi8 cmd_n_hi7 cmd_n_hi6 cmd_n_hi5 cmd_n_hi4 cmd_n_hi3 cmd_n_hi2 cmd_n_hi1
++ cmd_n_lo9 cmd_n_lo8 cmd_n_lo7 cmd_n_lo6 cmd_n_lo5 cmd_n_lo4 cmd_n_lo3 cmd_n_lo2 cmd_n_lo1
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc late level3 level2 level1 level0 vdd vss sar_control
+
+* Wire estimates
+* Top plates run about 150 um from the arrays to the comparator and the switches.
+cwire_topp topp vss 6f
+cwire_topn topn vss 6f
+* Comparator outputs and clock cross the logic block.
+cwire_cmp_p cmp_p vss 3f
+cwire_cmp_n cmp_n vss 3f
+cwire_cmp_clk cmp_clk vss 3f
+* Bank rails span the 36 drivers.
+cwire_vddb vddb vss 20f
+cwire_vssb vssb vss 20f
+
+.ends bresar

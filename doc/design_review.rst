@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan of bresar was reviewed before design work began, and a second review of the plan added three
+cases. Each finding below gives the failing case, its severity, the fix taken into the design, and the
+test or run that covers it. A bench named here runs in ``signoff run signoff/bresar.toml``, unless the
+entry says that its part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The top-plate parasitic C_par (switch junction and overlap, comparator pair, wiring) of 20 to 60 fF
+       against a unit of 8 fF and 4.2 pF a side gives a gain error of 1.4 to 6 LSB at 15/16 of full
+       scale, above the 2 LSB of the DC row.
+     - serious
+     - Unit c0 of about 2.2 um square (7.6 fF), u = 2 c0, 7.8 pF a side, so that |C_par - u| stays
+       within 16 fF. Bottom-plate sampling is the fallback if C_par leaves that window.
+     - ``cdac`` bench (cpar_ff, gain_error_lsb) at every corner; ``adc`` bench dc_error_lsb.
+   * - 2
+     - One larger capacitor per half adds the cap_cmim perimeter term once instead of 256 times, so the
+       256-unit half is 5.9% small and the mid-scale transition moves about 15 LSB.
+     - serious
+     - Every half is built of repeated c0 instances, never one capacitor of the total area and never
+       copies made with m.
+     - ``tests/test_cdac_netlist.py`` counts the c0 instances of each half in the netlist;
+       ``adc`` bench dc_error_lsb.
+   * - 3
+     - The slow corner's level window is narrow (T(3)/T(5) of about 1.14 with unboosted logic), and with
+       Td equal to the level step plus the code spread the loop wanders over three levels.
+     - serious
+     - Levels weighted 0, 1, 3, 7 and 12% of VDD, a DAC-settle delay that shortens at levels 4 and 5,
+       Td of 10 ns at the slow corner, and the adc stimulus with varied residues (case 3 of the second
+       review).
+     - ``adc`` bench settle_conv, level_min and level_max at the slow and fast corners;
+       ``comparator`` bench decision time per level.
+   * - 4
+     - A capacitive trim step scales with the pair's I/gm while the raw offset does not, so the range
+       falls below 30 mV at ss_cold level 1 and the residue after trim exceeds 3 LSB.
+     - serious
+     - Input pair in weak inversion at every corner and level, raw sigma at most 4 mV, trim sized for
+       30 mV at ss_cold level 1.
+     - ``trim`` bench range_mv and offset_lsb over 8 mismatch samples at every corner.
+   * - 5
+     - The 1.5 V device limit has 8 mV of margin at 13% widening, before MIM corners and the coupling
+       of fast edges into a rail that only a bank holds.
+     - serious
+     - Top code 12% nominal, 13% as the ceiling at the worst corner.
+     - ``stress`` bench max_v at 1.32 V with switching drivers and comparator.
+   * - 6
+     - The first rising ck_sam edge after en sees deoc low with no conversion behind it, and steps the
+       loop up.
+     - minor
+     - A deoc sample counts only when a conversion ran in the window before the edge.
+     - ``logic`` bench wake-up case; ``adc`` bench, whose en rises inside a conversion window.
+   * - 7
+     - A deoc arriving near the edge can split the thermometer code.
+     - minor
+     - deoc is registered in one flip-flop, and the code updates one edge later from registered signals.
+     - ``logic`` bench case with deoc moving across the edge.
+   * - 8
+     - A run that never locks has no conversions after lock, so figures over an empty set could read 0.
+     - minor
+     - Figures are taken over conversions 21 to 32 whatever happens, settle_conv is 33 when the loop never
+       settles, and a run with fewer than 32 conversions fails.
+     - ``tests/test_adc_figures.py``.
+   * - 9
+     - A 1 mV input for the decision time can be cancelled by systematic offset.
+     - minor
+     - The 1 mV is applied about the measured trip point.
+     - ``comparator`` bench.
+   * - 10
+     - A boost above one VDD puts about 3.5 V on an uncascoded discharge device of the sampling switch.
+     - minor
+     - Cascoded discharge path, and L of 0.6 um or more on devices near 3.3 V.
+     - ``switch`` bench hv_max_v.
+   * - 11
+     - The whole-converter run may exceed its CPU budget of 55 s a conversion at the slow corner.
+     - minor
+     - Measured CPU time per conversion is reported by the adc bench; capacitance-only extraction; the
+       logic is kept near 1,300 transistors.
+     - ``adc`` bench cpu_s_per_conversion.
+   * - 12
+     - A level gap taken on mean levels passes a fast corner at 1/2 against a slow corner at 3/4.
+     - minor
+     - The gap is the lowest slow level minus the highest fast level over conversions 21 to 32.
+     - Goals level_gap_cold and level_gap_hot.
+   * - S1
+     - The falling ck_sam edge opens the switches and starts the first comparison, so the first decision
+       can see the input before the switches open and stick near mid-scale for a near-Nyquist input.
+     - serious
+     - The first comparison starts from a delay after the switch clock falls, longer than the switch
+       turn-off at the slow corner.
+     - Not covered yet: a fast-ramp transistor run through mid-scale is pending.
+   * - S2
+     - DC levels at odd sixteenths plus 0.37 LSB leave the five low bits at 00000, so dead low DAC bits
+       pass.
+     - serious
+     - The adc stimulus gives every bit both values in conversions 21 to 32 and sits within 1 LSB of the
+       half, quarter and three-quarter scale decisions.
+     - ``adc`` bench dc_error_lsb.
+   * - S3
+     - With T(4) near W - Td and varied codes, the loop can use levels 3, 4 and 5 although every stated
+       condition holds.
+     - serious
+     - Not fixed yet. The adc stimulus now varies the residue so that the bench can see it.
+     - ``adc`` bench settle_conv and level range.

@@ -1,0 +1,1 @@
+"""Measurements that the bresar benches print as figures."""

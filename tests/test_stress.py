@@ -1,0 +1,81 @@
+"""Tests of the device-stress measurement on small hand-made runs."""
+
+import numpy as np
+import pytest
+
+from measure import stress
+from measure.waves import WaveError
+
+NETLIST = """
+.subckt inv a y vdd vss
+XM1 y a vss vss sg13_lv_nmos w=1u l=0.13u
+XM2 y a vdd vdd sg13_lv_pmos w=2u l=0.13u
+.ends
+**.subckt pair a y vdd
+x1 a mid vdd 0 inv
+x2 mid y
++ vdd 0 inv
+XH1 y a 0 0 sg13_hv_nmos w=1u l=0.45u
+**.ends
+xtop a y rail pair
+.control
+xignored 1 2 3 inv
+.endc
+"""
+
+
+def raw(tmp_path, columns, points=3):
+    names = ["time", *columns]
+    lines = ["Title: test", f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{point * 1e-9}")
+        lines += [f"\t{columns[name][point]}" for name in columns]
+    path = tmp_path / "stress.raw"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_devices_are_flattened_with_their_nets():
+    print("flattening the test netlist")
+    found = stress.devices(NETLIST)
+    assert [path for path, _, _ in found] == ["xtop.x1.xm1", "xtop.x1.xm2", "xtop.x2.xm1", "xtop.x2.xm2"]
+    assert found[2][2] == ["y", "xtop.mid", "0", "0"]
+    assert found[1][2] == ["xtop.mid", "a", "rail", "rail"]
+
+
+def test_worst_pair_in_both_orders(tmp_path):
+    found = stress.devices(NETLIST)
+    for high, low in ((1.6, 1.2), (1.2, 1.6)):
+        columns = {"v(a)": [0, 0, 0], "v(y)": [0, 0.1, 0], "v(rail)": [1.2, high, 1.2], "v(xtop.mid)": [1.2, low, 1.2]}
+        volts, device, first, second = stress.worst(found, stress.read_ascii_raw(raw(tmp_path, columns)))
+        assert volts == pytest.approx(1.6)
+        assert (device, first, second) == (("xtop.x1.xm2", "a", "rail") if high > low else ("xtop.x1.xm1", "xtop.mid", "a"))
+    columns = {"v(a)": [0, -0.3, 0], "v(y)": [0, 0, 0], "v(rail)": [1.2, 1.2, 1.2], "v(xtop.mid)": [1.0, 1.0, 1.0]}
+    volts, device, first, second = stress.worst(found, stress.read_ascii_raw(raw(tmp_path, columns)))
+    assert volts == pytest.approx(1.5)
+    assert (device, first, second) == ("xtop.x1.xm2", "a", "rail")
+
+
+def test_missing_node_fails(tmp_path):
+    columns = {"v(a)": [0, 1, 0], "v(y)": [0, 0, 0], "v(rail)": [1, 1, 1]}
+    with pytest.raises(WaveError, match="xtop.mid"):
+        stress.worst(stress.devices(NETLIST), stress.read_ascii_raw(raw(tmp_path, columns)))
+
+
+def test_garbled_or_short_raw_fails(tmp_path):
+    path = raw(tmp_path, {"v(a)": [0, 1, 0]})
+    path.write_text(path.read_text().rsplit("\n", 3)[0])
+    with pytest.raises(WaveError, match="cut short"):
+        stress.read_ascii_raw(path)
+    path.write_text("Title: nothing here\n")
+    with pytest.raises(WaveError, match="not an ascii raw"):
+        stress.read_ascii_raw(path)
+    with pytest.raises(WaveError, match="no raw file"):
+        stress.read_ascii_raw(tmp_path / "absent.raw")
+
+
+def test_no_device_fails():
+    with pytest.raises(WaveError, match="no sg13_lv"):
+        stress.worst([], {"time": np.zeros(2)})
