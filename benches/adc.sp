@@ -128,9 +128,9 @@ cload_level0 level0 0 5f
 .control
 set num_threads=1
 save v(ck_sam) v(xadc.cmp_p) v(xadc.cmp_n) v(eoc) v(late) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(level3) v(level2) v(level1) v(level0) vsupply#branch
-tran 50p 3305n
+* Keep the step limit at 0.5 ns: a smaller tstep caps every step and multiplies the run time.
+tran 0.5n 3305n
 meas tran supply_avg avg vsupply#branch from=2100n to=3300n
-linearize v(ck_sam) v(xadc.cmp_p) v(xadc.cmp_n) v(eoc) v(late) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(level3) v(level2) v(level1) v(level0)
 set wr_singlescale
 set wr_vecnames
 wrdata adc_wave.txt v(ck_sam) v(xadc.cmp_p) v(xadc.cmp_n) v(eoc) v(late) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(level3) v(level2) v(level1) v(level0)

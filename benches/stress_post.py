@@ -22,7 +22,7 @@ def main():
     try:
         found = stress.devices(cells + "\n" + deck)
         print(f"stress: {len(found)} sg13_lv devices", flush=True)
-        volts, device, first, second = stress.worst(found, stress.read_ascii_raw(folder / "stress.raw"))
+        volts, device, first, second = stress.worst(found, stress.read_raw(folder / "stress.raw"))
     except WaveError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1

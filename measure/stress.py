@@ -64,24 +64,32 @@ def devices(text):
     return result
 
 
-def read_ascii_raw(path):
-    """{node name: array} of the voltages in an ngspice raw file written with filetype=ascii."""
+def read_raw(path):
+    """{node name: array} of the vectors in an ngspice raw file, binary or ascii, of real values."""
     try:
-        text = open(path).read()
+        data = open(path, "rb").read()
     except FileNotFoundError:
         raise WaveError(f"no raw file at {path}") from None
-    match = re.search(r"(?ms)^No\. Variables:\s*(\d+).*?^No\. Points:\s*(\d+).*?^Variables:\s*\n(.*?)^Values:\s*\n(.*)", text)
-    if not match:
-        raise WaveError(f"{path} is not an ascii raw file")
+    marker = re.search(rb"(?m)^(Binary|Values):\s*\n", data)
+    header = data[:marker.start()].decode(errors="replace") if marker else ""
+    match = re.search(r"(?ms)^No\. Variables:\s*(\d+).*?^No\. Points:\s*(\d+).*?^Variables:\s*\n(.*)", header)
+    if not match or "complex" in header.lower():
+        raise WaveError(f"{path} is not a raw file of real values")
     count, points = int(match[1]), int(match[2])
     names = [line.split()[1].lower() for line in match[3].strip().split("\n")]
-    numbers = match[4].split()
-    if len(names) != count or len(numbers) != points * (count + 1):
-        raise WaveError(f"{path} is cut short or garbled")
-    try:
-        table = np.array(numbers, dtype=float).reshape(points, count + 1)[:, 1:]
-    except ValueError:
-        raise WaveError(f"{path} holds a value that is not a number") from None
+    body = data[marker.end():]
+    if marker[1] == b"Binary":
+        if len(names) != count or len(body) < points * count * 8:
+            raise WaveError(f"{path} is cut short or garbled")
+        table = np.frombuffer(body[:points * count * 8], dtype="<f8").reshape(points, count)
+    else:
+        numbers = body.split()
+        if len(names) != count or len(numbers) != points * (count + 1):
+            raise WaveError(f"{path} is cut short or garbled")
+        try:
+            table = np.array(numbers, dtype=float).reshape(points, count + 1)[:, 1:]
+        except ValueError:
+            raise WaveError(f"{path} holds a value that is not a number") from None
     return {re.sub(r"^v\((.*)\)$", r"\1", name): table[:, index] for index, name in enumerate(names)}
 
 

@@ -49,11 +49,11 @@ def test_worst_pair_in_both_orders(tmp_path):
     found = stress.devices(NETLIST)
     for high, low in ((1.6, 1.2), (1.2, 1.6)):
         columns = {"v(a)": [0, 0, 0], "v(y)": [0, 0.1, 0], "v(rail)": [1.2, high, 1.2], "v(xtop.mid)": [1.2, low, 1.2]}
-        volts, device, first, second = stress.worst(found, stress.read_ascii_raw(raw(tmp_path, columns)))
+        volts, device, first, second = stress.worst(found, stress.read_raw(raw(tmp_path, columns)))
         assert volts == pytest.approx(1.6)
         assert (device, first, second) == (("xtop.x1.xm2", "a", "rail") if high > low else ("xtop.x1.xm1", "xtop.mid", "a"))
     columns = {"v(a)": [0, -0.3, 0], "v(y)": [0, 0, 0], "v(rail)": [1.2, 1.2, 1.2], "v(xtop.mid)": [1.0, 1.0, 1.0]}
-    volts, device, first, second = stress.worst(found, stress.read_ascii_raw(raw(tmp_path, columns)))
+    volts, device, first, second = stress.worst(found, stress.read_raw(raw(tmp_path, columns)))
     assert volts == pytest.approx(1.5)
     assert (device, first, second) == ("xtop.x1.xm2", "a", "rail")
 
@@ -61,21 +61,36 @@ def test_worst_pair_in_both_orders(tmp_path):
 def test_missing_node_fails(tmp_path):
     columns = {"v(a)": [0, 1, 0], "v(y)": [0, 0, 0], "v(rail)": [1, 1, 1]}
     with pytest.raises(WaveError, match="xtop.mid"):
-        stress.worst(stress.devices(NETLIST), stress.read_ascii_raw(raw(tmp_path, columns)))
+        stress.worst(stress.devices(NETLIST), stress.read_raw(raw(tmp_path, columns)))
 
 
 def test_garbled_or_short_raw_fails(tmp_path):
     path = raw(tmp_path, {"v(a)": [0, 1, 0]})
     path.write_text(path.read_text().rsplit("\n", 3)[0])
     with pytest.raises(WaveError, match="cut short"):
-        stress.read_ascii_raw(path)
+        stress.read_raw(path)
     path.write_text("Title: nothing here\n")
-    with pytest.raises(WaveError, match="not an ascii raw"):
-        stress.read_ascii_raw(path)
+    with pytest.raises(WaveError, match="not a raw file"):
+        stress.read_raw(path)
     with pytest.raises(WaveError, match="no raw file"):
-        stress.read_ascii_raw(tmp_path / "absent.raw")
+        stress.read_raw(tmp_path / "absent.raw")
 
 
 def test_no_device_fails():
     with pytest.raises(WaveError, match="no sg13_lv"):
         stress.worst([], {"time": np.zeros(2)})
+
+
+def test_binary_raw_matches_ascii(tmp_path):
+    columns = {"v(a)": [0.0, 1.25, 0.5], "v(xtop.mid)": [1.2, -0.1, 0.3]}
+    ascii_values = stress.read_raw(raw(tmp_path, columns))
+    header = ["Title: test", "No. Variables: 3", "No. Points: 3", "Variables:",
+              "\t0\ttime\ttime", "\t1\tv(a)\tvoltage", "\t2\tv(xtop.mid)\tvoltage", "Binary:", ""]
+    table = np.array([[point * 1e-9, columns["v(a)"][point], columns["v(xtop.mid)"][point]] for point in range(3)])
+    path = tmp_path / "binary.raw"
+    path.write_bytes("\n".join(header).encode() + table.astype("<f8").tobytes())
+    binary_values = stress.read_raw(path)
+    assert list(binary_values["xtop.mid"]) == list(ascii_values["xtop.mid"]) == [1.2, -0.1, 0.3]
+    path.write_bytes("\n".join(header).encode() + table.astype("<f8").tobytes()[:-8])
+    with pytest.raises(WaveError, match="cut short"):
+        stress.read_raw(path)
