@@ -125,6 +125,10 @@ cload_level2 level2 0 5f
 cload_level1 level1 0 5f
 cload_level0 level0 0 5f
 
+* Shunt every node with 1 Tohm: the top plates and the switch pumps float at DC, and the operating
+* point fails without a path to ground. The added leakage is 1 pA per volt.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 save v(ck_sam) v(xadc.cmp_p) v(xadc.cmp_n) v(eoc) v(late) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(level3) v(level2) v(level1) v(level0) vsupply#branch

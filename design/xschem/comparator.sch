@@ -19,8 +19,8 @@ C {iopin.sym} -400 440 0 0 {name=p12 lab=vssc}
 C {iopin.sym} -400 480 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -400 520 0 0 {name=p14 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MTAIL
-l=0.4u
-w=1.0u
+l=0.5u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -32,8 +32,8 @@ C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vssc}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {tail sets the integration current so the pair stays in weak inversion} 110 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=MINP
-l=0.25u
-w=12.0u
+l=0.18u
+w=16.0u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -45,8 +45,8 @@ C {lab_pin.sym} 440 30 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {area for offset sigma, W/L for weak inversion} 530 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MINN
-l=0.25u
-w=12.0u
+l=0.18u
+w=16.0u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -59,7 +59,7 @@ C {lab_pin.sym} 860 0 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {matched to MINP} 950 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=MPREP
 l=0.13u
-w=1.0u
+w=3.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -72,7 +72,7 @@ C {lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
 T {precharges intp before the outputs fall} 1370 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=MPREN
 l=0.13u
-w=1.0u
+w=3.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -176,7 +176,7 @@ C {lab_pin.sym} 2120 220 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {matched to MLNP} 2210 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MRP
 l=0.13u
-w=1.0u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -189,7 +189,7 @@ C {lab_pin.sym} 20 440 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {passes the integrator difference to the latch} 110 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 440 0 0 {name=MRN
 l=0.13u
-w=1.0u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -408,7 +408,7 @@ C {lab_pin.sym} 2080 880 0 0 {name=l118 sig_type=std_logic lab=trim3}
 C {lab_pin.sym} 2120 910 0 0 {name=l119 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 880 0 0 {name=l120 sig_type=std_logic lab=vss}
 T {static select, minimum size} 2210 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MSW0
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MPTB4
 l=0.13u
 w=0.3u
 ng=1
@@ -416,374 +416,533 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1070 0 0 {name=l121 sig_type=std_logic lab=intp}
-C {lab_pin.sym} -20 1100 0 0 {name=l122 sig_type=std_logic lab=trimb0}
-C {lab_pin.sym} 20 1130 0 0 {name=l123 sig_type=std_logic lab=trimp0}
+C {lab_pin.sym} 20 1070 0 0 {name=l121 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1100 0 0 {name=l122 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} 20 1130 0 0 {name=l123 sig_type=std_logic lab=trimb4}
 C {lab_pin.sym} 20 1100 0 0 {name=l124 sig_type=std_logic lab=vdd}
-T {series switch, width per unit capacitor} 110 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1100 0 0 {name=CP0_0
-model=cap_cmim
-w=1.14e-6
-l=1.14e-6
+T {static select, minimum size} 110 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1100 0 0 {name=MNTB4
+l=0.13u
+w=0.15u
+ng=1
 m=1
+model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 1070 0 0 {name=l125 sig_type=std_logic lab=trimp0}
-C {lab_pin.sym} 420 1130 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 530 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1100 0 0 {name=MSW1
+C {lab_pin.sym} 440 1070 0 0 {name=l125 sig_type=std_logic lab=trimb4}
+C {lab_pin.sym} 400 1100 0 0 {name=l126 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} 440 1130 0 0 {name=l127 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 1100 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {static select, minimum size} 530 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1100 0 0 {name=MSP0
 l=0.13u
-w=0.6u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 860 1070 0 0 {name=l127 sig_type=std_logic lab=intp}
-C {lab_pin.sym} 820 1100 0 0 {name=l128 sig_type=std_logic lab=trimb1}
-C {lab_pin.sym} 860 1130 0 0 {name=l129 sig_type=std_logic lab=trimp1}
-C {lab_pin.sym} 860 1100 0 0 {name=l130 sig_type=std_logic lab=vdd}
-T {series switch, width per unit capacitor} 950 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 1100 0 0 {name=CP1_0
-model=cap_cmim
-w=1.14e-6
-l=1.14e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 1260 1070 0 0 {name=l131 sig_type=std_logic lab=trimp1}
-C {lab_pin.sym} 1260 1130 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 1370 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 1100 0 0 {name=CP1_1
-model=cap_cmim
-w=1.14e-6
-l=1.14e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 1680 1070 0 0 {name=l133 sig_type=std_logic lab=trimp1}
-C {lab_pin.sym} 1680 1130 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 1790 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1100 0 0 {name=MSW2
+C {lab_pin.sym} 860 1070 0 0 {name=l129 sig_type=std_logic lab=intp}
+C {lab_pin.sym} 820 1100 0 0 {name=l130 sig_type=std_logic lab=trimb4}
+C {lab_pin.sym} 860 1130 0 0 {name=l131 sig_type=std_logic lab=sp0}
+C {lab_pin.sym} 860 1100 0 0 {name=l132 sig_type=std_logic lab=vdd}
+T {series switch, one finger per unit} 950 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1100 0 0 {name=MTP0
 l=0.13u
-w=1.2u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 1070 0 0 {name=l133 sig_type=std_logic lab=sp0}
+C {lab_pin.sym} 1240 1100 0 0 {name=l134 sig_type=std_logic lab=trimb0}
+C {lab_pin.sym} 1280 1130 0 0 {name=l135 sig_type=std_logic lab=tp0}
+C {lab_pin.sym} 1280 1100 0 0 {name=l136 sig_type=std_logic lab=vdd}
+T {series switch, one finger per unit} 1370 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 1100 0 0 {name=CP0_0
+model=cap_cmim
+w=1.5e-6
+l=1.5e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1680 1070 0 0 {name=l137 sig_type=std_logic lab=tp0}
+C {lab_pin.sym} 1680 1130 0 0 {name=l138 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 1790 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1100 0 0 {name=MTN0
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 1070 0 0 {name=l139 sig_type=std_logic lab=intn}
+C {lab_pin.sym} 2080 1100 0 0 {name=l140 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} 2120 1130 0 0 {name=l141 sig_type=std_logic lab=sn0}
+C {lab_pin.sym} 2120 1100 0 0 {name=l142 sig_type=std_logic lab=vdd}
+T {series switch, one finger per unit} 2210 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=MSN0
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1290 0 0 {name=l143 sig_type=std_logic lab=sn0}
+C {lab_pin.sym} -20 1320 0 0 {name=l144 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} 20 1350 0 0 {name=l145 sig_type=std_logic lab=tn0}
+C {lab_pin.sym} 20 1320 0 0 {name=l146 sig_type=std_logic lab=vdd}
+T {series switch, one finger per unit} 110 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1320 0 0 {name=CN0_0
+model=cap_cmim
+w=1.5e-6
+l=1.5e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 420 1290 0 0 {name=l147 sig_type=std_logic lab=tn0}
+C {lab_pin.sym} 420 1350 0 0 {name=l148 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 530 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1320 0 0 {name=MSP1
+l=0.13u
+w=0.6u
 ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 1070 0 0 {name=l135 sig_type=std_logic lab=intp}
-C {lab_pin.sym} 2080 1100 0 0 {name=l136 sig_type=std_logic lab=trimb2}
-C {lab_pin.sym} 2120 1130 0 0 {name=l137 sig_type=std_logic lab=trimp2}
-C {lab_pin.sym} 2120 1100 0 0 {name=l138 sig_type=std_logic lab=vdd}
-T {series switch, width per unit capacitor} 2210 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1320 0 0 {name=CP2_0
-model=cap_cmim
-w=1.14e-6
-l=1.14e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 0 1290 0 0 {name=l139 sig_type=std_logic lab=trimp2}
-C {lab_pin.sym} 0 1350 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 110 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1320 0 0 {name=CP2_1
-model=cap_cmim
-w=1.14e-6
-l=1.14e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 420 1290 0 0 {name=l141 sig_type=std_logic lab=trimp2}
-C {lab_pin.sym} 420 1350 0 0 {name=l142 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 530 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1320 0 0 {name=CP2_2
-model=cap_cmim
-w=1.14e-6
-l=1.14e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 840 1290 0 0 {name=l143 sig_type=std_logic lab=trimp2}
-C {lab_pin.sym} 840 1350 0 0 {name=l144 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 950 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 1320 0 0 {name=CP2_3
-model=cap_cmim
-w=1.14e-6
-l=1.14e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 1260 1290 0 0 {name=l145 sig_type=std_logic lab=trimp2}
-C {lab_pin.sym} 1260 1350 0 0 {name=l146 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 1370 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1320 0 0 {name=MSW3
+C {lab_pin.sym} 860 1290 0 0 {name=l149 sig_type=std_logic lab=intp}
+C {lab_pin.sym} 820 1320 0 0 {name=l150 sig_type=std_logic lab=trimb4}
+C {lab_pin.sym} 860 1350 0 0 {name=l151 sig_type=std_logic lab=sp1}
+C {lab_pin.sym} 860 1320 0 0 {name=l152 sig_type=std_logic lab=vdd}
+T {series switch, one finger per unit} 950 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1320 0 0 {name=MTP1
 l=0.13u
-w=2.4u
+w=0.6u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 1290 0 0 {name=l153 sig_type=std_logic lab=sp1}
+C {lab_pin.sym} 1240 1320 0 0 {name=l154 sig_type=std_logic lab=trimb1}
+C {lab_pin.sym} 1280 1350 0 0 {name=l155 sig_type=std_logic lab=tp1}
+C {lab_pin.sym} 1280 1320 0 0 {name=l156 sig_type=std_logic lab=vdd}
+T {series switch, one finger per unit} 1370 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 1320 0 0 {name=CP1_0
+model=cap_cmim
+w=1.5e-6
+l=1.5e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1680 1290 0 0 {name=l157 sig_type=std_logic lab=tp1}
+C {lab_pin.sym} 1680 1350 0 0 {name=l158 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 1790 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 1320 0 0 {name=CP1_1
+model=cap_cmim
+w=1.5e-6
+l=1.5e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2100 1290 0 0 {name=l159 sig_type=std_logic lab=tp1}
+C {lab_pin.sym} 2100 1350 0 0 {name=l160 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 2210 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1540 0 0 {name=MTN1
+l=0.13u
+w=0.6u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1510 0 0 {name=l161 sig_type=std_logic lab=intn}
+C {lab_pin.sym} -20 1540 0 0 {name=l162 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} 20 1570 0 0 {name=l163 sig_type=std_logic lab=sn1}
+C {lab_pin.sym} 20 1540 0 0 {name=l164 sig_type=std_logic lab=vdd}
+T {series switch, one finger per unit} 110 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1540 0 0 {name=MSN1
+l=0.13u
+w=0.6u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 440 1510 0 0 {name=l165 sig_type=std_logic lab=sn1}
+C {lab_pin.sym} 400 1540 0 0 {name=l166 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} 440 1570 0 0 {name=l167 sig_type=std_logic lab=tn1}
+C {lab_pin.sym} 440 1540 0 0 {name=l168 sig_type=std_logic lab=vdd}
+T {series switch, one finger per unit} 530 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 1540 0 0 {name=CN1_0
+model=cap_cmim
+w=1.5e-6
+l=1.5e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 840 1510 0 0 {name=l169 sig_type=std_logic lab=tn1}
+C {lab_pin.sym} 840 1570 0 0 {name=l170 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 950 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 1540 0 0 {name=CN1_1
+model=cap_cmim
+w=1.5e-6
+l=1.5e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 1510 0 0 {name=l171 sig_type=std_logic lab=tn1}
+C {lab_pin.sym} 1260 1570 0 0 {name=l172 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 1370 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1540 0 0 {name=MSP2
+l=0.13u
+w=1.2u
 ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 1290 0 0 {name=l147 sig_type=std_logic lab=intp}
-C {lab_pin.sym} 1660 1320 0 0 {name=l148 sig_type=std_logic lab=trimb3}
-C {lab_pin.sym} 1700 1350 0 0 {name=l149 sig_type=std_logic lab=trimp3}
-C {lab_pin.sym} 1700 1320 0 0 {name=l150 sig_type=std_logic lab=vdd}
-T {series switch, width per unit capacitor} 1790 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 1320 0 0 {name=CP3_0
-model=cap_cmim
-w=1.14e-6
-l=1.14e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 2100 1290 0 0 {name=l151 sig_type=std_logic lab=trimp3}
-C {lab_pin.sym} 2100 1350 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 2210 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1540 0 0 {name=CP3_1
-model=cap_cmim
-w=1.14e-6
-l=1.14e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 0 1510 0 0 {name=l153 sig_type=std_logic lab=trimp3}
-C {lab_pin.sym} 0 1570 0 0 {name=l154 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 110 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1540 0 0 {name=CP3_2
-model=cap_cmim
-w=1.14e-6
-l=1.14e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 420 1510 0 0 {name=l155 sig_type=std_logic lab=trimp3}
-C {lab_pin.sym} 420 1570 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 530 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1540 0 0 {name=CP3_3
-model=cap_cmim
-w=1.14e-6
-l=1.14e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 840 1510 0 0 {name=l157 sig_type=std_logic lab=trimp3}
-C {lab_pin.sym} 840 1570 0 0 {name=l158 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 950 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 1540 0 0 {name=CP3_4
-model=cap_cmim
-w=1.14e-6
-l=1.14e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 1260 1510 0 0 {name=l159 sig_type=std_logic lab=trimp3}
-C {lab_pin.sym} 1260 1570 0 0 {name=l160 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 1370 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 1540 0 0 {name=CP3_5
-model=cap_cmim
-w=1.14e-6
-l=1.14e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 1680 1510 0 0 {name=l161 sig_type=std_logic lab=trimp3}
-C {lab_pin.sym} 1680 1570 0 0 {name=l162 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 1790 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 1540 0 0 {name=CP3_6
-model=cap_cmim
-w=1.14e-6
-l=1.14e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 2100 1510 0 0 {name=l163 sig_type=std_logic lab=trimp3}
-C {lab_pin.sym} 2100 1570 0 0 {name=l164 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 2210 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1760 0 0 {name=CP3_7
-model=cap_cmim
-w=1.14e-6
-l=1.14e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 0 1730 0 0 {name=l165 sig_type=std_logic lab=trimp3}
-C {lab_pin.sym} 0 1790 0 0 {name=l166 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 110 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1760 0 0 {name=MSW4
+C {lab_pin.sym} 1700 1510 0 0 {name=l173 sig_type=std_logic lab=intp}
+C {lab_pin.sym} 1660 1540 0 0 {name=l174 sig_type=std_logic lab=trimb4}
+C {lab_pin.sym} 1700 1570 0 0 {name=l175 sig_type=std_logic lab=sp2}
+C {lab_pin.sym} 1700 1540 0 0 {name=l176 sig_type=std_logic lab=vdd}
+T {series switch, one finger per unit} 1790 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1540 0 0 {name=MTP2
 l=0.13u
-w=4.8u
+w=1.2u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 1510 0 0 {name=l177 sig_type=std_logic lab=sp2}
+C {lab_pin.sym} 2080 1540 0 0 {name=l178 sig_type=std_logic lab=trimb2}
+C {lab_pin.sym} 2120 1570 0 0 {name=l179 sig_type=std_logic lab=tp2}
+C {lab_pin.sym} 2120 1540 0 0 {name=l180 sig_type=std_logic lab=vdd}
+T {series switch, one finger per unit} 2210 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1760 0 0 {name=CP2_0
+model=cap_cmim
+w=1.5e-6
+l=1.5e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 0 1730 0 0 {name=l181 sig_type=std_logic lab=tp2}
+C {lab_pin.sym} 0 1790 0 0 {name=l182 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 110 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1760 0 0 {name=CP2_1
+model=cap_cmim
+w=1.5e-6
+l=1.5e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 420 1730 0 0 {name=l183 sig_type=std_logic lab=tp2}
+C {lab_pin.sym} 420 1790 0 0 {name=l184 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 530 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 1760 0 0 {name=CP2_2
+model=cap_cmim
+w=1.5e-6
+l=1.5e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 840 1730 0 0 {name=l185 sig_type=std_logic lab=tp2}
+C {lab_pin.sym} 840 1790 0 0 {name=l186 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 950 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 1760 0 0 {name=CP2_3
+model=cap_cmim
+w=1.5e-6
+l=1.5e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 1730 0 0 {name=l187 sig_type=std_logic lab=tp2}
+C {lab_pin.sym} 1260 1790 0 0 {name=l188 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 1370 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1760 0 0 {name=MTN2
+l=0.13u
+w=1.2u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 1730 0 0 {name=l189 sig_type=std_logic lab=intn}
+C {lab_pin.sym} 1660 1760 0 0 {name=l190 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} 1700 1790 0 0 {name=l191 sig_type=std_logic lab=sn2}
+C {lab_pin.sym} 1700 1760 0 0 {name=l192 sig_type=std_logic lab=vdd}
+T {series switch, one finger per unit} 1790 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1760 0 0 {name=MSN2
+l=0.13u
+w=1.2u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 1730 0 0 {name=l193 sig_type=std_logic lab=sn2}
+C {lab_pin.sym} 2080 1760 0 0 {name=l194 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} 2120 1790 0 0 {name=l195 sig_type=std_logic lab=tn2}
+C {lab_pin.sym} 2120 1760 0 0 {name=l196 sig_type=std_logic lab=vdd}
+T {series switch, one finger per unit} 2210 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1980 0 0 {name=CN2_0
+model=cap_cmim
+w=1.5e-6
+l=1.5e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 0 1950 0 0 {name=l197 sig_type=std_logic lab=tn2}
+C {lab_pin.sym} 0 2010 0 0 {name=l198 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 110 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1980 0 0 {name=CN2_1
+model=cap_cmim
+w=1.5e-6
+l=1.5e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 420 1950 0 0 {name=l199 sig_type=std_logic lab=tn2}
+C {lab_pin.sym} 420 2010 0 0 {name=l200 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 530 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 1980 0 0 {name=CN2_2
+model=cap_cmim
+w=1.5e-6
+l=1.5e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 840 1950 0 0 {name=l201 sig_type=std_logic lab=tn2}
+C {lab_pin.sym} 840 2010 0 0 {name=l202 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 950 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 1980 0 0 {name=CN2_3
+model=cap_cmim
+w=1.5e-6
+l=1.5e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 1950 0 0 {name=l203 sig_type=std_logic lab=tn2}
+C {lab_pin.sym} 1260 2010 0 0 {name=l204 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 1370 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1980 0 0 {name=MSP3
+l=0.13u
+w=2.4u
 ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 440 1730 0 0 {name=l167 sig_type=std_logic lab=intn}
-C {lab_pin.sym} 400 1760 0 0 {name=l168 sig_type=std_logic lab=trim4}
-C {lab_pin.sym} 440 1790 0 0 {name=l169 sig_type=std_logic lab=trimn4}
-C {lab_pin.sym} 440 1760 0 0 {name=l170 sig_type=std_logic lab=vdd}
-T {series switch, width per unit capacitor} 530 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1760 0 0 {name=CN4_0
+C {lab_pin.sym} 1700 1950 0 0 {name=l205 sig_type=std_logic lab=intp}
+C {lab_pin.sym} 1660 1980 0 0 {name=l206 sig_type=std_logic lab=trimb4}
+C {lab_pin.sym} 1700 2010 0 0 {name=l207 sig_type=std_logic lab=sp3}
+C {lab_pin.sym} 1700 1980 0 0 {name=l208 sig_type=std_logic lab=vdd}
+T {series switch, one finger per unit} 1790 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1980 0 0 {name=MTP3
+l=0.13u
+w=2.4u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 1950 0 0 {name=l209 sig_type=std_logic lab=sp3}
+C {lab_pin.sym} 2080 1980 0 0 {name=l210 sig_type=std_logic lab=trimb3}
+C {lab_pin.sym} 2120 2010 0 0 {name=l211 sig_type=std_logic lab=tp3}
+C {lab_pin.sym} 2120 1980 0 0 {name=l212 sig_type=std_logic lab=vdd}
+T {series switch, one finger per unit} 2210 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CP3_0
 model=cap_cmim
-w=1.14e-6
-l=1.14e-6
+w=1.5e-6
+l=1.5e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 840 1730 0 0 {name=l171 sig_type=std_logic lab=trimn4}
-C {lab_pin.sym} 840 1790 0 0 {name=l172 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 950 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 1760 0 0 {name=CN4_1
+C {lab_pin.sym} 0 2170 0 0 {name=l213 sig_type=std_logic lab=tp3}
+C {lab_pin.sym} 0 2230 0 0 {name=l214 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 110 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 2200 0 0 {name=CP3_1
 model=cap_cmim
-w=1.14e-6
-l=1.14e-6
+w=1.5e-6
+l=1.5e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1260 1730 0 0 {name=l173 sig_type=std_logic lab=trimn4}
-C {lab_pin.sym} 1260 1790 0 0 {name=l174 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 1370 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 1760 0 0 {name=CN4_2
+C {lab_pin.sym} 420 2170 0 0 {name=l215 sig_type=std_logic lab=tp3}
+C {lab_pin.sym} 420 2230 0 0 {name=l216 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 530 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 2200 0 0 {name=CP3_2
 model=cap_cmim
-w=1.14e-6
-l=1.14e-6
+w=1.5e-6
+l=1.5e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1680 1730 0 0 {name=l175 sig_type=std_logic lab=trimn4}
-C {lab_pin.sym} 1680 1790 0 0 {name=l176 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 1790 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 1760 0 0 {name=CN4_3
+C {lab_pin.sym} 840 2170 0 0 {name=l217 sig_type=std_logic lab=tp3}
+C {lab_pin.sym} 840 2230 0 0 {name=l218 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 950 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 2200 0 0 {name=CP3_3
 model=cap_cmim
-w=1.14e-6
-l=1.14e-6
+w=1.5e-6
+l=1.5e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2100 1730 0 0 {name=l177 sig_type=std_logic lab=trimn4}
-C {lab_pin.sym} 2100 1790 0 0 {name=l178 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 2210 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1980 0 0 {name=CN4_4
+C {lab_pin.sym} 1260 2170 0 0 {name=l219 sig_type=std_logic lab=tp3}
+C {lab_pin.sym} 1260 2230 0 0 {name=l220 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 1370 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 2200 0 0 {name=CP3_4
 model=cap_cmim
-w=1.14e-6
-l=1.14e-6
+w=1.5e-6
+l=1.5e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 0 1950 0 0 {name=l179 sig_type=std_logic lab=trimn4}
-C {lab_pin.sym} 0 2010 0 0 {name=l180 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 110 2020 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1980 0 0 {name=CN4_5
+C {lab_pin.sym} 1680 2170 0 0 {name=l221 sig_type=std_logic lab=tp3}
+C {lab_pin.sym} 1680 2230 0 0 {name=l222 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 1790 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 2200 0 0 {name=CP3_5
 model=cap_cmim
-w=1.14e-6
-l=1.14e-6
+w=1.5e-6
+l=1.5e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 420 1950 0 0 {name=l181 sig_type=std_logic lab=trimn4}
-C {lab_pin.sym} 420 2010 0 0 {name=l182 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 530 2020 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1980 0 0 {name=CN4_6
+C {lab_pin.sym} 2100 2170 0 0 {name=l223 sig_type=std_logic lab=tp3}
+C {lab_pin.sym} 2100 2230 0 0 {name=l224 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 2210 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2420 0 0 {name=CP3_6
 model=cap_cmim
-w=1.14e-6
-l=1.14e-6
+w=1.5e-6
+l=1.5e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 840 1950 0 0 {name=l183 sig_type=std_logic lab=trimn4}
-C {lab_pin.sym} 840 2010 0 0 {name=l184 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 950 2020 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 1980 0 0 {name=CN4_7
+C {lab_pin.sym} 0 2390 0 0 {name=l225 sig_type=std_logic lab=tp3}
+C {lab_pin.sym} 0 2450 0 0 {name=l226 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 110 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 2420 0 0 {name=CP3_7
 model=cap_cmim
-w=1.14e-6
-l=1.14e-6
+w=1.5e-6
+l=1.5e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1260 1950 0 0 {name=l185 sig_type=std_logic lab=trimn4}
-C {lab_pin.sym} 1260 2010 0 0 {name=l186 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 1370 2020 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 1980 0 0 {name=CN4_8
+C {lab_pin.sym} 420 2390 0 0 {name=l227 sig_type=std_logic lab=tp3}
+C {lab_pin.sym} 420 2450 0 0 {name=l228 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 530 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 2420 0 0 {name=MTN3
+l=0.13u
+w=2.4u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 860 2390 0 0 {name=l229 sig_type=std_logic lab=intn}
+C {lab_pin.sym} 820 2420 0 0 {name=l230 sig_type=std_logic lab=trim3}
+C {lab_pin.sym} 860 2450 0 0 {name=l231 sig_type=std_logic lab=sn3}
+C {lab_pin.sym} 860 2420 0 0 {name=l232 sig_type=std_logic lab=vdd}
+T {series switch, one finger per unit} 950 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 2420 0 0 {name=MSN3
+l=0.13u
+w=2.4u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 2390 0 0 {name=l233 sig_type=std_logic lab=sn3}
+C {lab_pin.sym} 1240 2420 0 0 {name=l234 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} 1280 2450 0 0 {name=l235 sig_type=std_logic lab=tn3}
+C {lab_pin.sym} 1280 2420 0 0 {name=l236 sig_type=std_logic lab=vdd}
+T {series switch, one finger per unit} 1370 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 2420 0 0 {name=CN3_0
 model=cap_cmim
-w=1.14e-6
-l=1.14e-6
+w=1.5e-6
+l=1.5e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1680 1950 0 0 {name=l187 sig_type=std_logic lab=trimn4}
-C {lab_pin.sym} 1680 2010 0 0 {name=l188 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 1790 2020 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 1980 0 0 {name=CN4_9
+C {lab_pin.sym} 1680 2390 0 0 {name=l237 sig_type=std_logic lab=tn3}
+C {lab_pin.sym} 1680 2450 0 0 {name=l238 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 1790 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 2420 0 0 {name=CN3_1
 model=cap_cmim
-w=1.14e-6
-l=1.14e-6
+w=1.5e-6
+l=1.5e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2100 1950 0 0 {name=l189 sig_type=std_logic lab=trimn4}
-C {lab_pin.sym} 2100 2010 0 0 {name=l190 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 2210 2020 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CN4_10
+C {lab_pin.sym} 2100 2390 0 0 {name=l239 sig_type=std_logic lab=tn3}
+C {lab_pin.sym} 2100 2450 0 0 {name=l240 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 2210 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2640 0 0 {name=CN3_2
 model=cap_cmim
-w=1.14e-6
-l=1.14e-6
+w=1.5e-6
+l=1.5e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 0 2170 0 0 {name=l191 sig_type=std_logic lab=trimn4}
-C {lab_pin.sym} 0 2230 0 0 {name=l192 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 110 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 2200 0 0 {name=CN4_11
+C {lab_pin.sym} 0 2610 0 0 {name=l241 sig_type=std_logic lab=tn3}
+C {lab_pin.sym} 0 2670 0 0 {name=l242 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 110 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 2640 0 0 {name=CN3_3
 model=cap_cmim
-w=1.14e-6
-l=1.14e-6
+w=1.5e-6
+l=1.5e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 420 2170 0 0 {name=l193 sig_type=std_logic lab=trimn4}
-C {lab_pin.sym} 420 2230 0 0 {name=l194 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 530 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 2200 0 0 {name=CN4_12
+C {lab_pin.sym} 420 2610 0 0 {name=l243 sig_type=std_logic lab=tn3}
+C {lab_pin.sym} 420 2670 0 0 {name=l244 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 530 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 2640 0 0 {name=CN3_4
 model=cap_cmim
-w=1.14e-6
-l=1.14e-6
+w=1.5e-6
+l=1.5e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 840 2170 0 0 {name=l195 sig_type=std_logic lab=trimn4}
-C {lab_pin.sym} 840 2230 0 0 {name=l196 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 950 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 2200 0 0 {name=CN4_13
+C {lab_pin.sym} 840 2610 0 0 {name=l245 sig_type=std_logic lab=tn3}
+C {lab_pin.sym} 840 2670 0 0 {name=l246 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 950 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 2640 0 0 {name=CN3_5
 model=cap_cmim
-w=1.14e-6
-l=1.14e-6
+w=1.5e-6
+l=1.5e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1260 2170 0 0 {name=l197 sig_type=std_logic lab=trimn4}
-C {lab_pin.sym} 1260 2230 0 0 {name=l198 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 1370 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 2200 0 0 {name=CN4_14
+C {lab_pin.sym} 1260 2610 0 0 {name=l247 sig_type=std_logic lab=tn3}
+C {lab_pin.sym} 1260 2670 0 0 {name=l248 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 1370 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 2640 0 0 {name=CN3_6
 model=cap_cmim
-w=1.14e-6
-l=1.14e-6
+w=1.5e-6
+l=1.5e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1680 2170 0 0 {name=l199 sig_type=std_logic lab=trimn4}
-C {lab_pin.sym} 1680 2230 0 0 {name=l200 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 1790 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 2200 0 0 {name=CN4_15
+C {lab_pin.sym} 1680 2610 0 0 {name=l249 sig_type=std_logic lab=tn3}
+C {lab_pin.sym} 1680 2670 0 0 {name=l250 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 1790 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 2640 0 0 {name=CN3_7
 model=cap_cmim
-w=1.14e-6
-l=1.14e-6
+w=1.5e-6
+l=1.5e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 2100 2170 0 0 {name=l201 sig_type=std_logic lab=trimn4}
-C {lab_pin.sym} 2100 2230 0 0 {name=l202 sig_type=std_logic lab=vss}
-T {trim unit, smallest MIM} 2210 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2420 0 0 {name=MSWD
+C {lab_pin.sym} 2100 2610 0 0 {name=l251 sig_type=std_logic lab=tn3}
+C {lab_pin.sym} 2100 2670 0 0 {name=l252 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 2210 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2860 0 0 {name=MSN4
 l=0.13u
 w=0.3u
 ng=1
@@ -791,18 +950,41 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 2390 0 0 {name=l203 sig_type=std_logic lab=intp}
-C {lab_pin.sym} -20 2420 0 0 {name=l204 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 2450 0 0 {name=l205 sig_type=std_logic lab=trimpd}
-C {lab_pin.sym} 20 2420 0 0 {name=l206 sig_type=std_logic lab=vdd}
-T {always off, balances the intn switch load} 110 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 2420 0 0 {name=CPD
+C {lab_pin.sym} 20 2830 0 0 {name=l253 sig_type=std_logic lab=intn}
+C {lab_pin.sym} -20 2860 0 0 {name=l254 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} 20 2890 0 0 {name=l255 sig_type=std_logic lab=tn4}
+C {lab_pin.sym} 20 2860 0 0 {name=l256 sig_type=std_logic lab=vdd}
+T {one unit, makes code 15 one step below 16} 110 2900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 2860 0 0 {name=CN4_0
 model=cap_cmim
-w=1.14e-6
-l=1.14e-6
+w=1.5e-6
+l=1.5e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 420 2390 0 0 {name=l207 sig_type=std_logic lab=trimpd}
-C {lab_pin.sym} 420 2450 0 0 {name=l208 sig_type=std_logic lab=vss}
-T {trim unit, balances intn} 530 2460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 2830 0 0 {name=l257 sig_type=std_logic lab=tn4}
+C {lab_pin.sym} 420 2890 0 0 {name=l258 sig_type=std_logic lab=vss}
+T {trim unit, sized for 30 mV range at ss_cold} 530 2900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 2860 0 0 {name=MSP4
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 860 2830 0 0 {name=l259 sig_type=std_logic lab=intp}
+C {lab_pin.sym} 820 2860 0 0 {name=l260 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 2890 0 0 {name=l261 sig_type=std_logic lab=tp4}
+C {lab_pin.sym} 860 2860 0 0 {name=l262 sig_type=std_logic lab=vdd}
+T {always off, balances MSN4} 950 2900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 2860 0 0 {name=CP4_0
+model=cap_cmim
+w=1.5e-6
+l=1.5e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 2830 0 0 {name=l263 sig_type=std_logic lab=tp4}
+C {lab_pin.sym} 1260 2890 0 0 {name=l264 sig_type=std_logic lab=vss}
+T {trim unit, balances CN4_0} 1370 2900 0 0 0.2 0.2 {}

@@ -1,0 +1,200 @@
+#!/usr/bin/env python3
+"""Comparator trim"""
+import os
+import re
+import subprocess
+import sys
+
+LSB = 1.953125e-3
+WINDOW = 0.125
+STEPS = 12
+TRIM_TEMP = 27
+TRIM_VDD = 1.2
+KEYS = ("sar", "trip_low", "trip_high", "code", "level1", "level5", "code16", "code0", "code31")
+
+DUT = """
+.param vsup={trim_vdd}
+.param vid=0
+.param t4=0
+.param t3=0
+.param t2=0
+.param t1=0
+.param t0=0
+.param l3=0
+.param l2=0
+.param l1=0
+.param l0=0
+
+vsup vdd 0 {{vsup}}
+vl3 lvl3 0 {{l3*vsup}}
+vl2 lvl2 0 {{l2*vsup}}
+vl1 lvl1 0 {{l1*vsup}}
+vl0 lvl0 0 {{l0*vsup}}
+vt4 trim4 0 {{t4*vsup}}
+vt3 trim3 0 {{t3*vsup}}
+vt2 trim2 0 {{t2*vsup}}
+vt1 trim1 0 {{t1*vsup}}
+vt0 trim0 0 {{t0*vsup}}
+
+vinp srcp 0 {{0.5+vid/2}}
+vinn srcn 0 {{0.5-vid/2}}
+rinp srcp inp 100k
+rinn srcn inn 100k
+cdacp inp 0 7.8p
+cdacn inn 0 7.8p
+
+vck ck 0 pulse(0 {{vsup}} 0.3n 100p 100p 3n 6n)
+xbuf clk ck vdd 0 sg13g2_buf_4
+xdut inp inn clk outp outn trim4 trim3 trim2 trim1 trim0 lvl3 lvl2 lvl1 lvl0 vdd 0 comparator_core
+xloadp loadp outp vdd 0 sg13g2_inv_1
+xloadn loadn outn vdd 0 sg13g2_inv_1
+"""
+
+COMPARE = """reset
+option temp = {temp}
+tran 10p 2.2n
+let last = length(v(outp)) - 1
+let d = v(outp)[last] - v(outn)[last]
+"""
+
+
+def compare(temp):
+    return COMPARE.format(temp=temp)
+
+
+def bisection(tag, temp):
+    """Control lines that find the trip point and echo it under tag."""
+    return (f"* trip point {tag}\n"
+            f"set lo = {-WINDOW}\nset hi = {WINDOW}\n"
+            f"repeat {STEPS}\n"
+            "let mid = ($lo + $hi) / 2\nset midv = \"$&mid\"\nalterparam vid = $midv\n"
+            + compare(temp) +
+            "if d gt 0\nset hi = \"$midv\"\nelse\nset lo = \"$midv\"\nend\ndestroy all\nend\n"
+            f"let trip = ($lo + $hi) / 2\necho TRIM {tag} $&trip\n")
+
+
+def set_code(bits):
+    return "".join(f"alterparam t{k} = {bits[k]}\n" for k in range(5))
+
+
+def set_level(level):
+    return "".join(f"alterparam l{k} = {1 if level > k + 1 else 0}\n" for k in range(4))
+
+
+def control(vdd, temp):
+    """The whole procedure as one ngspice session, so every step sees the same mismatch."""
+    lines = ["set num_threads=1", "save outp outn"]
+
+    # search the code at 1.2 V and 27 C, level 1
+    # Results live in shell variables, because destroy all drops the vectors of each run.
+    lines.append(set_level(1) + "alterparam vid = 0")
+    for k in range(4, -1, -1):
+        lines.append(f"alterparam t{k} = 1\n" + compare(TRIM_TEMP)
+                     + f"if d gt 0\nset c{k} = 1\nelse\nset c{k} = 0\nalterparam t{k} = 0\nend\ndestroy all")
+    lines.append("let sar = 16 * $c4 + 8 * $c3 + 4 * $c2 + 2 * $c1 + $c0\necho TRIM sar $&sar")
+
+    # take the next code up by ripple carry, keep the code at 31
+    carry = ["let carry = 1"]
+    for k in range(5):
+        carry.append(f"let n{k} = $c{k} + carry - 2 * $c{k} * carry\nlet carry = $c{k} * carry")
+    for k in range(5):
+        carry.append(f"let n{k} = n{k} * (1 - carry) + $c{k} * carry\nset n{k} = \"$&n{k}\"")
+    lines.append("\n".join(carry))
+
+    # keep whichever of the two codes lies closer to zero offset
+    lines.append("".join(f"alterparam t{k} = $c{k}\n" for k in range(5)) + bisection("trip_low", TRIM_TEMP)
+                 + "set low = \"$&trip\"")
+    lines.append("".join(f"alterparam t{k} = $n{k}\n" for k in range(5)) + bisection("trip_high", TRIM_TEMP)
+                 + "set high = \"$&trip\"")
+    lines.append("let pick = abs($high) lt abs($low)\n"
+                 + "".join(f"let f{k} = pick * $n{k} + (1 - pick) * $c{k}\nset f{k} = \"$&f{k}\"\n" for k in range(5))
+                 + "let code = 16 * $f4 + 8 * $f3 + 4 * $f2 + 2 * $f1 + $f0\necho TRIM code $&code")
+
+    # measure at the corner
+    lines.append(f"alterparam vsup = {vdd}")
+    lines.append("".join(f"alterparam t{k} = $f{k}\n" for k in range(5)) + set_level(1) + bisection("level1", temp))
+    lines.append(set_level(5) + bisection("level5", temp))
+    for code in (16, 0, 31):
+        bits = [(code >> k) & 1 for k in range(5)]
+        lines.append(set_code(bits) + set_level(1) + bisection(f"code{code}", temp))
+    return ".control\n" + "\n\n".join(lines) + "\n.endc\n"
+
+
+def deck(header, netlist, core, stdcells, vdd, temp):
+    return ("comparator trim search\n"
+            f'.include "{header}"\n.include "{netlist}"\n.include "{stdcells}"\n.include "{core}"\n'
+            ".options method=gear reltol=1e-4\n"
+            + DUT.format(trim_vdd=TRIM_VDD) + control(vdd, temp) + ".end\n")
+
+
+def parse(text):
+    """Read the TRIM lines of an ngspice log into a dict; fail on anything missing or garbled."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("TRIM "):
+            continue
+        parts = line.split()
+        if len(parts) != 3 or parts[1] not in KEYS:
+            raise ValueError(f"garbled trim line: {line!r}")
+        try:
+            found[parts[1]] = float(parts[2])
+        except ValueError:
+            raise ValueError(f"garbled trim value: {line!r}") from None
+    missing = [k for k in KEYS if k not in found]
+    if missing:
+        raise ValueError("ngspice output lacks " + ", ".join(missing))
+    for key in KEYS[1:]:
+        if key != "code" and abs(found[key]) > WINDOW - 2 * WINDOW / 2**STEPS:
+            raise ValueError(f"{key} lies at the edge of the +-{WINDOW * 1e3:.0f} mV search window")
+    return found
+
+
+def figures(found):
+    """Bench figures from the trip points (volts) of one run."""
+    worse = max(abs(found["level1"]), abs(found["level5"]))
+    return {
+        "offset_lsb": worse / LSB,
+        "offset_raw_mv": found["code16"] * 1e3,
+        "code": int(round(found["code"])),
+        "range_mv": min(abs(found["code0"] - found["code16"]), abs(found["code31"] - found["code16"])) * 1e3,
+        "offset_level1_mv": found["level1"] * 1e3,
+        "offset_level5_mv": found["level5"] * 1e3,
+    }
+
+
+def main():
+    env = os.environ
+    try:
+        folder, header, netlist = env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+        vdd, temp = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        sys.exit(f"trim: environment variable {missing} is not set")
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    core = os.path.join(root, "design", "spice", "comparator_core.spice")
+    stdcells = os.path.join(env.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",
+                            "spice", "sg13g2_stdcell.spice")
+
+    # write and run the deck
+    path = os.path.join(folder, "trim.sp")
+    with open(path, "w") as f:
+        f.write(deck(header, netlist, core, stdcells, vdd, temp))
+    print(f"trim: corner {env.get('SIGNOFF_CORNER', '?')}, seed {env.get('SIGNOFF_SEED', '?')}, running ngspice",
+          flush=True)
+    run = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
+                         env=dict(env, PDK="ihp-sg13g2"))
+    with open(os.path.join(folder, "trim.log"), "w") as f:
+        f.write(run.stdout + run.stderr)
+    if run.returncode != 0:
+        sys.exit(f"trim: ngspice failed with code {run.returncode}, see {folder}/trim.log")
+
+    # report
+    try:
+        found = parse(run.stdout)
+    except ValueError as error:
+        sys.exit(f"trim: {error}")
+    for name, value in figures(found).items():
+        print(f"{name} = {value:g}")
+
+
+if __name__ == "__main__":
+    main()
