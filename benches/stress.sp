@@ -15,15 +15,15 @@ vlevel level 0 {vdd}
 * The banks fire for 70 ns of every 100 ns. Every DAC command switches 10 ns into the window and
 * returns at the end of it, so all 36 drivers load the rails at once.
 vwindow window_source 0 pulse(0 {vdd} 30n 100p 100p 69.9n 100n)
-xwindow window_source fire vdd 0 sg13g2_buf_2
+xwindow fire window_source vdd 0 sg13g2_buf_2
 vcommand command_source 0 pulse(0 {vdd} 40n 100p 100p 59.9n 100n)
-xcommand_lo command_source cmd_lo vdd 0 sg13g2_buf_8
-xcommand_hi command_source cmd_hi vdd 0 sg13g2_inv_8
+xcommand_lo cmd_lo command_source vdd 0 sg13g2_buf_8
+xcommand_hi cmd_hi command_source vdd 0 sg13g2_inv_8
 
 * Comparator clock and input
 * Ten comparisons in each window, with the input sign flipping each period so both outputs switch.
 vclock clock_source 0 pulse(0 {vdd} 32n 100p 100p 2.9n 6n 10)
-xclock clock_source clk vdd 0 sg13g2_buf_2
+xclock clk clock_source vdd 0 sg13g2_buf_2
 vinput_p input_p 0 pulse({0.5-0.005} {0.5+0.005} 0 1n 1n 99n 200n)
 rinput_p input_p inp 50
 cinput_p inp 0 7.8p
@@ -36,14 +36,17 @@ xcore inp inn clk outp outn vdd 0 0 0 0 level level level level vdd 0 comparator
 xbanks vddb vssb fire level level level level vdd 0 dac_banks
 xdac_p top_p cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo vddb vssb vref 0 cdac_side
 xdac_n top_n cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi vddb vssb vref 0 cdac_side
-xload_p outp load_p vdd 0 sg13g2_inv_1
-xload_n outn load_n vdd 0 sg13g2_inv_1
+xload_p load_p outp vdd 0 sg13g2_inv_1
+xload_n load_n outn vdd 0 sg13g2_inv_1
 
 * Top-plate parasitic, about one unit a side
 ctop_p top_p 0 15f
 ctop_n top_n 0 15f
 rtop_p top_p 0 100meg
 rtop_n top_n 0 100meg
+
+* Shunt every node with 1 Tohm so that the floating rails and top plates have an operating point
+.options rshunt=1e12
 
 .control
 set num_threads=1

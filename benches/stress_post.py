@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Device stress: reads the stress deck's run and prints max_v over every pair of terminals of every sg13_lv device."""
+"""Device stress: prints max_v over every pair of terminals of every sg13_lv device under the named instances."""
 
 import os
 import sys
@@ -13,6 +13,7 @@ from measure.waves import WaveError  # noqa: E402
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    circuit = [name.lower() for name in sys.argv[1:]]
     try:
         deck = (folder / "run.sp").read_text().split("\n", 1)[1]
         cells = (folder / "cells.spice").read_text()
@@ -20,7 +21,9 @@ def main():
         print(f"stress: {error}", file=sys.stderr)
         return 1
     try:
-        found = stress.devices(cells + "\n" + deck)
+        found = [one for one in stress.devices(cells + "\n" + deck) if one[0].split(".")[0] in circuit]
+        if not circuit:
+            raise WaveError("name the instances of the circuit under stress on the command line")
         print(f"stress: {len(found)} sg13_lv devices", flush=True)
         volts, device, first, second = stress.worst(found, stress.read_raw(folder / "stress.raw"))
     except WaveError as error:
