@@ -15,7 +15,7 @@ from measure import adc  # noqa: E402
 from measure.waves import WaveError, read_wrdata  # noqa: E402
 
 DECK = ROOT / "benches" / "adc.sp"
-ENABLE_TIME = 50e-9
+ENABLE_TIME = 450e-9
 
 
 def stimulus(deck_text, vref):

@@ -20,11 +20,12 @@ vreference vref_source 0 {vref}
 rreference vref_source vref 1
 
 * Clock and enable
-* ck_sam is high for 30 ns of every 100 ns. en rises while ck_sam is low, so conversion 1 runs
-* from 130 ns to 200 ns and conversion n ends at the rising edge at (n + 1) * 100 ns.
+* ck_sam is high for 30 ns of every 100 ns. The clock runs for four periods before en rises, because
+* the bootstrap pumps need them to reach their level. en rises while ck_sam is low, so conversion 1
+* runs from 530 ns to 600 ns and conversion n ends at the rising edge at (n + 5) * 100 ns.
 vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 29.9n 100n)
 rclock clock_source ck_sam 50
-venable enable_source 0 pwl(0 0 50n 0 50.2n {vdd})
+venable enable_source 0 pwl(0 0 450n 0 450.2n {vdd})
 renable enable_source en 50
 
 * Trim at its middle code
@@ -37,71 +38,71 @@ vtrim0 trim0 0 0
 * Differential input behind 50 ohm a side
 vinput_p input_p 0 pwl
 + 0 {0.5+(code1-511.63)*lsb/2}
-+ 200.5n {0.5+(code1-511.63)*lsb/2} 201.5n {0.5+(code2-511.63)*lsb/2}
-+ 300.5n {0.5+(code2-511.63)*lsb/2} 301.5n {0.5+(code3-511.63)*lsb/2}
-+ 400.5n {0.5+(code3-511.63)*lsb/2} 401.5n {0.5+(code4-511.63)*lsb/2}
-+ 500.5n {0.5+(code4-511.63)*lsb/2} 501.5n {0.5+(code5-511.63)*lsb/2}
-+ 600.5n {0.5+(code5-511.63)*lsb/2} 601.5n {0.5+(code6-511.63)*lsb/2}
-+ 700.5n {0.5+(code6-511.63)*lsb/2} 701.5n {0.5+(code7-511.63)*lsb/2}
-+ 800.5n {0.5+(code7-511.63)*lsb/2} 801.5n {0.5+(code8-511.63)*lsb/2}
-+ 900.5n {0.5+(code8-511.63)*lsb/2} 901.5n {0.5+(code9-511.63)*lsb/2}
-+ 1000.5n {0.5+(code9-511.63)*lsb/2} 1001.5n {0.5+(code10-511.63)*lsb/2}
-+ 1100.5n {0.5+(code10-511.63)*lsb/2} 1101.5n {0.5+(code11-511.63)*lsb/2}
-+ 1200.5n {0.5+(code11-511.63)*lsb/2} 1201.5n {0.5+(code12-511.63)*lsb/2}
-+ 1300.5n {0.5+(code12-511.63)*lsb/2} 1301.5n {0.5+(code13-511.63)*lsb/2}
-+ 1400.5n {0.5+(code13-511.63)*lsb/2} 1401.5n {0.5+(code14-511.63)*lsb/2}
-+ 1500.5n {0.5+(code14-511.63)*lsb/2} 1501.5n {0.5+(code15-511.63)*lsb/2}
-+ 1600.5n {0.5+(code15-511.63)*lsb/2} 1601.5n {0.5+(code16-511.63)*lsb/2}
-+ 1700.5n {0.5+(code16-511.63)*lsb/2} 1701.5n {0.5+(code17-511.63)*lsb/2}
-+ 1800.5n {0.5+(code17-511.63)*lsb/2} 1801.5n {0.5+(code18-511.63)*lsb/2}
-+ 1900.5n {0.5+(code18-511.63)*lsb/2} 1901.5n {0.5+(code19-511.63)*lsb/2}
-+ 2000.5n {0.5+(code19-511.63)*lsb/2} 2001.5n {0.5+(code20-511.63)*lsb/2}
-+ 2100.5n {0.5+(code20-511.63)*lsb/2} 2101.5n {0.5+(code21-511.63)*lsb/2}
-+ 2200.5n {0.5+(code21-511.63)*lsb/2} 2201.5n {0.5+(code22-511.63)*lsb/2}
-+ 2300.5n {0.5+(code22-511.63)*lsb/2} 2301.5n {0.5+(code23-511.63)*lsb/2}
-+ 2400.5n {0.5+(code23-511.63)*lsb/2} 2401.5n {0.5+(code24-511.63)*lsb/2}
-+ 2500.5n {0.5+(code24-511.63)*lsb/2} 2501.5n {0.5+(code25-511.63)*lsb/2}
-+ 2600.5n {0.5+(code25-511.63)*lsb/2} 2601.5n {0.5+(code26-511.63)*lsb/2}
-+ 2700.5n {0.5+(code26-511.63)*lsb/2} 2701.5n {0.5+(code27-511.63)*lsb/2}
-+ 2800.5n {0.5+(code27-511.63)*lsb/2} 2801.5n {0.5+(code28-511.63)*lsb/2}
-+ 2900.5n {0.5+(code28-511.63)*lsb/2} 2901.5n {0.5+(code29-511.63)*lsb/2}
-+ 3000.5n {0.5+(code29-511.63)*lsb/2} 3001.5n {0.5+(code30-511.63)*lsb/2}
-+ 3100.5n {0.5+(code30-511.63)*lsb/2} 3101.5n {0.5+(code31-511.63)*lsb/2}
-+ 3200.5n {0.5+(code31-511.63)*lsb/2} 3201.5n {0.5+(code32-511.63)*lsb/2}
++ 600.5n {0.5+(code1-511.63)*lsb/2} 601.5n {0.5+(code2-511.63)*lsb/2}
++ 700.5n {0.5+(code2-511.63)*lsb/2} 701.5n {0.5+(code3-511.63)*lsb/2}
++ 800.5n {0.5+(code3-511.63)*lsb/2} 801.5n {0.5+(code4-511.63)*lsb/2}
++ 900.5n {0.5+(code4-511.63)*lsb/2} 901.5n {0.5+(code5-511.63)*lsb/2}
++ 1000.5n {0.5+(code5-511.63)*lsb/2} 1001.5n {0.5+(code6-511.63)*lsb/2}
++ 1100.5n {0.5+(code6-511.63)*lsb/2} 1101.5n {0.5+(code7-511.63)*lsb/2}
++ 1200.5n {0.5+(code7-511.63)*lsb/2} 1201.5n {0.5+(code8-511.63)*lsb/2}
++ 1300.5n {0.5+(code8-511.63)*lsb/2} 1301.5n {0.5+(code9-511.63)*lsb/2}
++ 1400.5n {0.5+(code9-511.63)*lsb/2} 1401.5n {0.5+(code10-511.63)*lsb/2}
++ 1500.5n {0.5+(code10-511.63)*lsb/2} 1501.5n {0.5+(code11-511.63)*lsb/2}
++ 1600.5n {0.5+(code11-511.63)*lsb/2} 1601.5n {0.5+(code12-511.63)*lsb/2}
++ 1700.5n {0.5+(code12-511.63)*lsb/2} 1701.5n {0.5+(code13-511.63)*lsb/2}
++ 1800.5n {0.5+(code13-511.63)*lsb/2} 1801.5n {0.5+(code14-511.63)*lsb/2}
++ 1900.5n {0.5+(code14-511.63)*lsb/2} 1901.5n {0.5+(code15-511.63)*lsb/2}
++ 2000.5n {0.5+(code15-511.63)*lsb/2} 2001.5n {0.5+(code16-511.63)*lsb/2}
++ 2100.5n {0.5+(code16-511.63)*lsb/2} 2101.5n {0.5+(code17-511.63)*lsb/2}
++ 2200.5n {0.5+(code17-511.63)*lsb/2} 2201.5n {0.5+(code18-511.63)*lsb/2}
++ 2300.5n {0.5+(code18-511.63)*lsb/2} 2301.5n {0.5+(code19-511.63)*lsb/2}
++ 2400.5n {0.5+(code19-511.63)*lsb/2} 2401.5n {0.5+(code20-511.63)*lsb/2}
++ 2500.5n {0.5+(code20-511.63)*lsb/2} 2501.5n {0.5+(code21-511.63)*lsb/2}
++ 2600.5n {0.5+(code21-511.63)*lsb/2} 2601.5n {0.5+(code22-511.63)*lsb/2}
++ 2700.5n {0.5+(code22-511.63)*lsb/2} 2701.5n {0.5+(code23-511.63)*lsb/2}
++ 2800.5n {0.5+(code23-511.63)*lsb/2} 2801.5n {0.5+(code24-511.63)*lsb/2}
++ 2900.5n {0.5+(code24-511.63)*lsb/2} 2901.5n {0.5+(code25-511.63)*lsb/2}
++ 3000.5n {0.5+(code25-511.63)*lsb/2} 3001.5n {0.5+(code26-511.63)*lsb/2}
++ 3100.5n {0.5+(code26-511.63)*lsb/2} 3101.5n {0.5+(code27-511.63)*lsb/2}
++ 3200.5n {0.5+(code27-511.63)*lsb/2} 3201.5n {0.5+(code28-511.63)*lsb/2}
++ 3300.5n {0.5+(code28-511.63)*lsb/2} 3301.5n {0.5+(code29-511.63)*lsb/2}
++ 3400.5n {0.5+(code29-511.63)*lsb/2} 3401.5n {0.5+(code30-511.63)*lsb/2}
++ 3500.5n {0.5+(code30-511.63)*lsb/2} 3501.5n {0.5+(code31-511.63)*lsb/2}
++ 3600.5n {0.5+(code31-511.63)*lsb/2} 3601.5n {0.5+(code32-511.63)*lsb/2}
 rinput_p input_p vinp 50
 vinput_n input_n 0 pwl
 + 0 {0.5-(code1-511.63)*lsb/2}
-+ 200.5n {0.5-(code1-511.63)*lsb/2} 201.5n {0.5-(code2-511.63)*lsb/2}
-+ 300.5n {0.5-(code2-511.63)*lsb/2} 301.5n {0.5-(code3-511.63)*lsb/2}
-+ 400.5n {0.5-(code3-511.63)*lsb/2} 401.5n {0.5-(code4-511.63)*lsb/2}
-+ 500.5n {0.5-(code4-511.63)*lsb/2} 501.5n {0.5-(code5-511.63)*lsb/2}
-+ 600.5n {0.5-(code5-511.63)*lsb/2} 601.5n {0.5-(code6-511.63)*lsb/2}
-+ 700.5n {0.5-(code6-511.63)*lsb/2} 701.5n {0.5-(code7-511.63)*lsb/2}
-+ 800.5n {0.5-(code7-511.63)*lsb/2} 801.5n {0.5-(code8-511.63)*lsb/2}
-+ 900.5n {0.5-(code8-511.63)*lsb/2} 901.5n {0.5-(code9-511.63)*lsb/2}
-+ 1000.5n {0.5-(code9-511.63)*lsb/2} 1001.5n {0.5-(code10-511.63)*lsb/2}
-+ 1100.5n {0.5-(code10-511.63)*lsb/2} 1101.5n {0.5-(code11-511.63)*lsb/2}
-+ 1200.5n {0.5-(code11-511.63)*lsb/2} 1201.5n {0.5-(code12-511.63)*lsb/2}
-+ 1300.5n {0.5-(code12-511.63)*lsb/2} 1301.5n {0.5-(code13-511.63)*lsb/2}
-+ 1400.5n {0.5-(code13-511.63)*lsb/2} 1401.5n {0.5-(code14-511.63)*lsb/2}
-+ 1500.5n {0.5-(code14-511.63)*lsb/2} 1501.5n {0.5-(code15-511.63)*lsb/2}
-+ 1600.5n {0.5-(code15-511.63)*lsb/2} 1601.5n {0.5-(code16-511.63)*lsb/2}
-+ 1700.5n {0.5-(code16-511.63)*lsb/2} 1701.5n {0.5-(code17-511.63)*lsb/2}
-+ 1800.5n {0.5-(code17-511.63)*lsb/2} 1801.5n {0.5-(code18-511.63)*lsb/2}
-+ 1900.5n {0.5-(code18-511.63)*lsb/2} 1901.5n {0.5-(code19-511.63)*lsb/2}
-+ 2000.5n {0.5-(code19-511.63)*lsb/2} 2001.5n {0.5-(code20-511.63)*lsb/2}
-+ 2100.5n {0.5-(code20-511.63)*lsb/2} 2101.5n {0.5-(code21-511.63)*lsb/2}
-+ 2200.5n {0.5-(code21-511.63)*lsb/2} 2201.5n {0.5-(code22-511.63)*lsb/2}
-+ 2300.5n {0.5-(code22-511.63)*lsb/2} 2301.5n {0.5-(code23-511.63)*lsb/2}
-+ 2400.5n {0.5-(code23-511.63)*lsb/2} 2401.5n {0.5-(code24-511.63)*lsb/2}
-+ 2500.5n {0.5-(code24-511.63)*lsb/2} 2501.5n {0.5-(code25-511.63)*lsb/2}
-+ 2600.5n {0.5-(code25-511.63)*lsb/2} 2601.5n {0.5-(code26-511.63)*lsb/2}
-+ 2700.5n {0.5-(code26-511.63)*lsb/2} 2701.5n {0.5-(code27-511.63)*lsb/2}
-+ 2800.5n {0.5-(code27-511.63)*lsb/2} 2801.5n {0.5-(code28-511.63)*lsb/2}
-+ 2900.5n {0.5-(code28-511.63)*lsb/2} 2901.5n {0.5-(code29-511.63)*lsb/2}
-+ 3000.5n {0.5-(code29-511.63)*lsb/2} 3001.5n {0.5-(code30-511.63)*lsb/2}
-+ 3100.5n {0.5-(code30-511.63)*lsb/2} 3101.5n {0.5-(code31-511.63)*lsb/2}
-+ 3200.5n {0.5-(code31-511.63)*lsb/2} 3201.5n {0.5-(code32-511.63)*lsb/2}
++ 600.5n {0.5-(code1-511.63)*lsb/2} 601.5n {0.5-(code2-511.63)*lsb/2}
++ 700.5n {0.5-(code2-511.63)*lsb/2} 701.5n {0.5-(code3-511.63)*lsb/2}
++ 800.5n {0.5-(code3-511.63)*lsb/2} 801.5n {0.5-(code4-511.63)*lsb/2}
++ 900.5n {0.5-(code4-511.63)*lsb/2} 901.5n {0.5-(code5-511.63)*lsb/2}
++ 1000.5n {0.5-(code5-511.63)*lsb/2} 1001.5n {0.5-(code6-511.63)*lsb/2}
++ 1100.5n {0.5-(code6-511.63)*lsb/2} 1101.5n {0.5-(code7-511.63)*lsb/2}
++ 1200.5n {0.5-(code7-511.63)*lsb/2} 1201.5n {0.5-(code8-511.63)*lsb/2}
++ 1300.5n {0.5-(code8-511.63)*lsb/2} 1301.5n {0.5-(code9-511.63)*lsb/2}
++ 1400.5n {0.5-(code9-511.63)*lsb/2} 1401.5n {0.5-(code10-511.63)*lsb/2}
++ 1500.5n {0.5-(code10-511.63)*lsb/2} 1501.5n {0.5-(code11-511.63)*lsb/2}
++ 1600.5n {0.5-(code11-511.63)*lsb/2} 1601.5n {0.5-(code12-511.63)*lsb/2}
++ 1700.5n {0.5-(code12-511.63)*lsb/2} 1701.5n {0.5-(code13-511.63)*lsb/2}
++ 1800.5n {0.5-(code13-511.63)*lsb/2} 1801.5n {0.5-(code14-511.63)*lsb/2}
++ 1900.5n {0.5-(code14-511.63)*lsb/2} 1901.5n {0.5-(code15-511.63)*lsb/2}
++ 2000.5n {0.5-(code15-511.63)*lsb/2} 2001.5n {0.5-(code16-511.63)*lsb/2}
++ 2100.5n {0.5-(code16-511.63)*lsb/2} 2101.5n {0.5-(code17-511.63)*lsb/2}
++ 2200.5n {0.5-(code17-511.63)*lsb/2} 2201.5n {0.5-(code18-511.63)*lsb/2}
++ 2300.5n {0.5-(code18-511.63)*lsb/2} 2301.5n {0.5-(code19-511.63)*lsb/2}
++ 2400.5n {0.5-(code19-511.63)*lsb/2} 2401.5n {0.5-(code20-511.63)*lsb/2}
++ 2500.5n {0.5-(code20-511.63)*lsb/2} 2501.5n {0.5-(code21-511.63)*lsb/2}
++ 2600.5n {0.5-(code21-511.63)*lsb/2} 2601.5n {0.5-(code22-511.63)*lsb/2}
++ 2700.5n {0.5-(code22-511.63)*lsb/2} 2701.5n {0.5-(code23-511.63)*lsb/2}
++ 2800.5n {0.5-(code23-511.63)*lsb/2} 2801.5n {0.5-(code24-511.63)*lsb/2}
++ 2900.5n {0.5-(code24-511.63)*lsb/2} 2901.5n {0.5-(code25-511.63)*lsb/2}
++ 3000.5n {0.5-(code25-511.63)*lsb/2} 3001.5n {0.5-(code26-511.63)*lsb/2}
++ 3100.5n {0.5-(code26-511.63)*lsb/2} 3101.5n {0.5-(code27-511.63)*lsb/2}
++ 3200.5n {0.5-(code27-511.63)*lsb/2} 3201.5n {0.5-(code28-511.63)*lsb/2}
++ 3300.5n {0.5-(code28-511.63)*lsb/2} 3301.5n {0.5-(code29-511.63)*lsb/2}
++ 3400.5n {0.5-(code29-511.63)*lsb/2} 3401.5n {0.5-(code30-511.63)*lsb/2}
++ 3500.5n {0.5-(code30-511.63)*lsb/2} 3501.5n {0.5-(code31-511.63)*lsb/2}
++ 3600.5n {0.5-(code31-511.63)*lsb/2} 3601.5n {0.5-(code32-511.63)*lsb/2}
 rinput_n input_n vinn 50
 
 * Converter
@@ -127,14 +128,16 @@ cload_level0 level0 0 5f
 
 * Shunt every node with 1 Tohm: the top plates and the switch pumps float at DC, and the operating
 * point fails without a path to ground. The added leakage is 1 pA per volt.
-.options rshunt=1e12
+* Relax reltol to the SPICE default of 1e-3 for this run alone: at 1e-4 the 32 conversions take
+* about twice the CPU time, and 1e-3 of the 0.5 V top plate is a quarter of an LSB.
+.options rshunt=1e12 reltol=1e-3
 
 .control
 set num_threads=1
 save v(ck_sam) v(xadc.cmp_p) v(xadc.cmp_n) v(eoc) v(late) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(level3) v(level2) v(level1) v(level0) vsupply#branch
 * Keep the step limit at 0.5 ns: a smaller tstep caps every step and multiplies the run time.
-tran 0.5n 3305n
-meas tran supply_avg avg vsupply#branch from=2100n to=3300n
+tran 0.5n 3710n
+meas tran supply_avg avg vsupply#branch from=2500n to=3700n
 set wr_singlescale
 set wr_vecnames
 wrdata adc_wave.txt v(ck_sam) v(xadc.cmp_p) v(xadc.cmp_n) v(eoc) v(late) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(level3) v(level2) v(level1) v(level0)

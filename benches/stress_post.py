@@ -13,7 +13,6 @@ from measure.waves import WaveError  # noqa: E402
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    circuit = [name.lower() for name in sys.argv[1:]]
     try:
         deck = (folder / "run.sp").read_text().split("\n", 1)[1]
         cells = (folder / "cells.spice").read_text()
@@ -21,9 +20,7 @@ def main():
         print(f"stress: {error}", file=sys.stderr)
         return 1
     try:
-        found = [one for one in stress.devices(cells + "\n" + deck) if one[0].split(".")[0] in circuit]
-        if not circuit:
-            raise WaveError("name the instances of the circuit under stress on the command line")
+        found = stress.under(stress.devices(cells + "\n" + deck), sys.argv[1:])
         print(f"stress: {len(found)} sg13_lv devices", flush=True)
         volts, device, first, second = stress.worst(found, stress.read_raw(folder / "stress.raw"))
     except WaveError as error:

@@ -95,9 +95,10 @@ entry says that its part is not built yet.
      - The falling ck_sam edge opens the switches and starts the first comparison, so the first decision
        can see the input before the switches open and stick near mid-scale for a near-Nyquist input.
      - serious
-     - The first comparison starts from a delay after the switch clock falls, longer than the switch
-       turn-off at the slow corner.
-     - Not covered yet: a fast-ramp transistor run through mid-scale is pending.
+     - The first comparison starts two delay cells (1.08 ns at tt) after the switch clock falls. The
+       switch turns off in 0.86 ns at tt but 1.13 ns at ss_cold and 1.47 ns at ss_hot, so the margin at
+       the slow corners is not shown yet.
+     - Not covered yet. A fast-ramp transistor run through mid-scale is on the pending list.
    * - S2
      - DC levels at odd sixteenths plus 0.37 LSB leave the five low bits at 00000, so dead low DAC bits
        pass.
@@ -109,5 +110,6 @@ entry says that its part is not built yet.
      - With T(4) near W - Td and varied codes, the loop can use levels 3, 4 and 5 although every stated
        condition holds.
      - serious
-     - Not fixed yet. The adc stimulus now varies the residue so that the bench can see it.
+     - Not fixed yet. The adc stimulus now varies the residue so that the bench can see it, and the
+       case is on the pending list.
      - ``adc`` bench settle_conv and level range.

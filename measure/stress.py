@@ -64,6 +64,14 @@ def devices(text):
     return result
 
 
+def under(device_list, instances):
+    """The devices that lie under the named top-level instances."""
+    names = {name.lower() for name in instances}
+    if not names:
+        raise WaveError("no instance names the circuit under stress")
+    return [one for one in device_list if one[0].split(".")[0] in names]
+
+
 def read_raw(path):
     """{node name: array} of the vectors in an ngspice raw file, binary or ascii, of real values."""
     try:

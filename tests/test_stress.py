@@ -94,3 +94,11 @@ def test_binary_raw_matches_ascii(tmp_path):
     path.write_bytes("\n".join(header).encode() + table.astype("<f8").tobytes()[:-8])
     with pytest.raises(WaveError, match="cut short"):
         stress.read_raw(path)
+
+
+def test_bench_devices_are_left_out():
+    found = stress.devices(NETLIST + "\nxbench a b rail 0 inv\n")
+    assert len(found) == 6
+    assert [path for path, _, _ in stress.under(found, ["XTOP"])] == ["xtop.x1.xm1", "xtop.x1.xm2", "xtop.x2.xm1", "xtop.x2.xm2"]
+    with pytest.raises(WaveError, match="no instance"):
+        stress.under(found, [])
