@@ -47,3 +47,42 @@ Nine mismatch samples at tt give a raw offset sigma of about 6.8 mV at code 16, 
 4 mV, although the input pair alone accounts for 3.25 mV. The small latch devices driven by the
 integration nodes and the precharge devices are the likely cause. The trimmed offset still meets the
 specification in the samples run so far, and the budget stays open.
+
+First conversion after power-up
+-------------------------------
+
+With en rising 50 ns after the clock started, conversion 1 made only five decisions, the first one
+29 ns after the sampling edge. The bootstrap pumps need about five clock periods to reach their level,
+so the top plates had not tracked the input and the comparator saw a common mode far below 0.5 V. The
+late first conversion then stepped the loop up once before it could step down. The adc bench now runs
+the clock for four periods before en rises, as a user of the macro would. A pump that reaches its level
+within one track phase is not built yet.
+
+Device stress at the top code
+-----------------------------
+
+The stress bench at ff_cold (1.32 V, level 5) measured 1.528 V between the output of the S-inverter of
+the smallest DAC driver and the sinker rail vssb, against the 1.5 V limit. The DAC booster rail peaks at
+1.399 V and the sinker rail at -0.080 V, so the static span is already 12% of VDD, and the edge of the
+S-inverter output overshoots the rails. The first bench wired the standard-cell drivers of the bench
+with their pins swapped, which left the banks unfired and showed a false 1.36 V. The row stays open.
+
+Level loop on transistors
+-------------------------
+
+In the clean CI run the level loop on transistors stepped the wrong way. At tt every conversion ended
+about 30 ns into the 70 ns window, yet the level went 3, 4, 3, 4, 5, 4, 3 (settle_conv 26). At ss_hot the
+conversions were late and the loop fell to levels 1 and 2, so ten bits were missed and the DC error was
+469 LSB. The register-transfer logic steps correctly in the Icarus bench and in a 1.2 us transistor run
+at tt, where a late first conversion stepped the level up at the fourth conversion and down at the
+eighth. The cause is not found yet. The next run saves deoc, its sampled copy, the flag and the count of
+the level loop at every corner, and the synthesised netlist gets a gate-level run of its own.
+
+Timestep failures at reltol 1e-3
+--------------------------------
+
+The adc runs at ss_cold and ff_cold stopped with "timestep too small" near the node ck_sam, about
+24 to 30 ns into a conversion window, and so did a tt run with twice the DAC bank slices. The deck relaxes
+reltol to 1e-3 because 1e-4 doubles the CPU time of a run (about 71 s a conversion at 1e-3). Going back
+to 1e-4 or finding the node that stalls the step is the next attempt, with the CPU budget of 55 s a
+conversion at the slow corner still unmet either way.

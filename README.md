@@ -23,13 +23,56 @@ drivers, so slow silicon gets a wider supply span and fast silicon rests unboost
 ## Status
 
 This is the first cut. Every block is drawn as a schematic and the whole converter is simulated with
-every analog block and the sequencer as transistors. No block is laid out yet, and the real-number model,
-the trim procedure on the model, the logic's place and route and the planted faults are not built yet.
+every analog block and the sequencer as transistors. It converts at typical within 1.42 LSB, but the
+level loop on transistors does not yet lock as intended, and the runs at ss_cold and ff_cold stop in
+ngspice. No block is laid out yet, and the real-number model, the trim procedure on the model, the
+logic's place and route and three of the four planted faults are not built yet.
 Open items are listed in `signoff/pending`, which CI prints.
 
 ## Results
 
-RESULTS_TABLE
+The table is the spec/table.md that `signoff run signoff/bresar.toml` wrote when `.ci/run` ran on a clean clone on 2026-12-23, before the pending list was brought up to date with it. Every figure comes from the schematic, because no block is extracted yet. Empty cells are rows that were not measured, because a run stopped or the bench is not built yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| whole converter on transistors, typical corner: worst DC code error over conversions 21 to 32, offset removed | at most 2 | 1.4167 | LSB | tt | 1.4167 | 1.4167 | met on the schematic |
+| after lock (conversions 21 to 32), DC codes within 2 LSB of ideal excluding offset (transistors, extracted core) | at most 2 |  | LSB |  |  |  | not measured |
+| after lock (conversions 21 to 32), bits not resolved before the next sample (transistors, extracted core) | at most 0 |  | bits |  |  |  | not measured |
+| conversion from wake-up after which the level is a two-level dither or level 1 with every conversion in time, held through conversion 32 (transistors) | at most 20 |  | conversions |  |  |  | not measured |
+| lowest level used over conversions 21 to 32, slow corner, 1.08 V, -40 C | no limit |  |  |  |  |  | not measured (stretch) |
+| lowest level used over conversions 21 to 32, slow corner, 1.08 V, 105 C | no limit | 1 |  | ss_hot | 1 | 1 | measured on the schematic (stretch) |
+| highest level used over conversions 21 to 32, fast corner, 1.32 V, -40 C | no limit |  |  |  |  |  | not measured (stretch) |
+| highest level used over conversions 21 to 32, fast corner, 1.32 V, 105 C | no limit | 1 |  | ff_hot | 1 | 1 | measured on the schematic (stretch) |
+| decision time with 1 mV input at level 3, the lowest level the level-gap goals leave to the slow corner (extracted) | at most 2 | 0.98947 | ns | ss_hot | 0.93899 | 0.98947 | met on the schematic |
+| offset magnitude with the code trimmed at 1.2 V and 27 C, worse of levels 1 and 5, every corner and mismatch sample (transistors) | at most 3 |  | LSB |  |  |  | not measured |
+| offset shift from the middle trim code to each end code at level 1, the smaller of the two | at least 30 | 31.738 | mV | ss_cold | 31.738 | 61.645 | met on the schematic |
+| average supply current, reference excluded, over conversions 21 to 32 (transistors) | at most 350 | 190.4 | uA | tt | 190.4 | 190.4 | met on the schematic |
+| near-Nyquist SNDR of the model, with comparator noise estimated from .noise, worst corner | at least 56 |  | dB |  |  |  | not measured |
+| stretch: near-Nyquist SNDR of the model, worst corner | at least 58 |  | dB |  |  |  | not measured (stretch) |
+| largest difference between model and transistor codes over the 16 DC levels of conversions 17 to 32 | at most 1 |  | LSB |  |  |  | not measured |
+| largest voltage between any two terminals of an sg13_lv device, top code, 1.32 V supply | at most 1.5 | 1.5552 | V | ss_cold vdd=1.32 | 1.5121 | 1.5552 | missed on the schematic |
+| failed checks of the self-checking bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
+| outputs still unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| violations left after detailed routing | at most 0 |  | violations |  |  |  | not measured |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst on-resistance of the sampling switch over 0 to 1.0 V input (tracking tau under 3.9 ns on the top plate) | at most 450 | 412.57 | ohm | ss_hot | 126.24 | 412.57 | met on the schematic |
+| largest voltage between two terminals of an sg13_hv device of the sampling switch, full-scale input | at most 3.3 | 2.9118 | V | ff_cold | 2.5038 | 2.9118 | met on the schematic |
+| gain error at 15/16 of full scale from the top-plate parasitic against the unit, (15/16)(C_par - u)/u | at least -1, at most 1 | 0.87405 | LSB | ff_hot | 0.56188 | 0.87405 | met on the schematic |
+
+Figures of the same run that have no row of their own:
+
+| Figure | tt | ss_hot | ff_hot |
+|---|---|---|---|
+| CPU time of the adc run per conversion (s) | 71 | 77 | 72 |
+| Levels used over conversions 21 to 32 | 3 to 5 | 1 to 2 | 1 |
+| settle_conv | 26 | 14 | 18 |
+| DC error over conversions 21 to 32 (LSB) | 1.42 | 469 | 1.42 |
+| Supply current over conversions 21 to 32 (uA) | 190 | 93 | 140 |
+
+The adc runs at ss_cold and ff_cold stopped with ngspice's "timestep too small". The top-plate parasitic
+C_par is 26.6 to 26.7 fF at every corner against a unit u of 13.8 to 16.7 fF, which gives a gain error of
+0.56 to 0.87 LSB at 15/16 of full scale (cdac bench, run one corner at a time with `signoff sim`).
 
 ## Running it
 
