@@ -9,7 +9,7 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ROOT / "design" / "rtl" / "sar_control.sv"
+RTL = [ROOT / "design" / "rtl" / name for name in ("level_loop.sv", "sar_control.sv")]
 TESTBENCH = ROOT / "benches" / "logic_tb.sv"
 FIGURES = ("failures", "unknown_outputs")
 DONE_MARKER = "logic_tb done"
@@ -59,7 +59,7 @@ def main():
     try:
         # Compile the design, the testbench and the kit's cell models
         print(f"compiling in {workdir}", flush=True)
-        sources = [RTL, TESTBENCH, kit / "sg13g2_stdcell.v", kit / "sg13g2_udp.v"]
+        sources = [*RTL, TESTBENCH, kit / "sg13g2_stdcell.v", kit / "sg13g2_udp.v"]
         for source in sources:
             if not source.is_file():
                 raise BenchError(f"missing source {source}")

@@ -10,14 +10,19 @@ module logic_tb;
   localparam real LOW_TIME = 70.0;
   localparam real CELL_DELAY = 0.5;
   localparam real TOLERANCE = 0.05;
-  localparam integer BLOCKS = 17;
+  localparam integer UPDATE_CELLS = 3;
+  localparam real UPDATE_DELAY = UPDATE_CELLS * CELL_DELAY;
+  localparam integer MAX_CONVERSIONS = 256;
 
   logic       ck_sam = 1'b1;
-  logic       en = 1'b0;
+  logic       en = 1'bx;
   logic       cmp_p = 1'b0;
   logic       cmp_n = 1'b0;
   logic       deoc;
+  logic       held = 1'b0;
+  logic       settle_done = 1'b0;
   wire        cmp_clk;
+  wire        settle_go;
   wire        track;
   wire        dac_fire;
   wire  [9:1] cmd_p_hi;
@@ -31,7 +36,7 @@ module logic_tb;
 
   sar_control dut (
     .ck_sam(ck_sam), .en(en), .cmp_p(cmp_p), .cmp_n(cmp_n), .deoc(deoc),
-    .cmp_clk(cmp_clk), .track(track), .dac_fire(dac_fire),
+    .held(held), .settle_done(settle_done), .cmp_clk(cmp_clk), .settle_go(settle_go), .track(track), .dac_fire(dac_fire),
     .cmd_p_hi(cmd_p_hi), .cmd_p_lo(cmd_p_lo), .cmd_n_hi(cmd_n_hi), .cmd_n_lo(cmd_n_lo),
     .dout(dout), .eoc(eoc), .late(late), .level(level)
   );
@@ -64,25 +69,11 @@ module logic_tb;
   end
 
   genvar i;
-  for (i = 0; i < 1; i = i + 1) begin : reset_sdf
+  for (i = 0; i < RESET_CELLS; i = i + 1) begin : reset_sdf
     initial begin wait (sdf_written); $sdf_annotate("delay_cell.sdf", dut.reset_delay.stage[i].delay); end
   end
-  for (i = 0; i < START_CELLS - 1; i = i + 1) begin : start_sdf
-    initial begin wait (sdf_written); $sdf_annotate("delay_cell.sdf", dut.start_delay.stage[i].delay); end
-  end
-  for (i = 0; i < SETTLE_FAST_CELLS; i = i + 1) begin : fast_sdf
-    initial begin
-      wait (sdf_written);
-      $sdf_annotate("delay_cell.sdf", dut.settle[0].fast_delay.stage[i].delay);
-      $sdf_annotate("delay_cell.sdf", dut.settle[1].fast_delay.stage[i].delay);
-    end
-  end
-  for (i = 0; i < SETTLE_SLOW_CELLS - SETTLE_FAST_CELLS; i = i + 1) begin : slow_sdf
-    initial begin
-      wait (sdf_written);
-      $sdf_annotate("delay_cell.sdf", dut.settle[0].slow_delay.stage[i].delay);
-      $sdf_annotate("delay_cell.sdf", dut.settle[1].slow_delay.stage[i].delay);
-    end
+  for (i = 0; i < UPDATE_CELLS; i = i + 1) begin : update_sdf
+    initial begin wait (sdf_written); $sdf_annotate("delay_cell.sdf", dut.update_delay.stage[i].delay); end
   end
 
   // Sampling clock, 30 ns high and 70 ns low
@@ -131,6 +122,25 @@ module logic_tb;
     cmp_n <= #(reset_delay) 1'b0;
   end
 
+  // Sampling switch gates, off a fixed time after track falls
+  localparam real HELD_DELAY = 1.5;
+
+  always @(track)
+    if (track) held = 1'b0;
+    else held <= #(HELD_DELAY) 1'b1;
+
+  // Replica settle stage, faster at the upper levels
+  function automatic real settle_delay();
+    return level[3] ? 1.0 : level[2] ? 1.2 : level[1] ? 1.4 : level[0] ? 1.6 : 1.8;
+  endfunction
+
+  real settle_now;
+
+  always @(settle_go) begin
+    settle_now = settle_delay();
+    settle_done <= #(settle_now) settle_go;
+  end
+
   // Delay line model, or a forced deoc for the edge-race case
   localparam real LINE_DELAY = 6.0;
   logic line_out = 1'b0;
@@ -140,40 +150,102 @@ module logic_tb;
   always @(eoc) line_out <= #(LINE_DELAY) eoc;
   assign deoc = force_deoc ? deoc_forced : line_out;
 
-  // Reference model of the level loop
-  logic [3:0] model_level = 4'b0011;
-  logic       model_enabled = 1'b0;
-  logic       model_counted = 1'b0;
-  logic       model_deoc = 1'b0;
-  logic       model_flag = 1'b0;
-  integer     model_count = 0;
-  logic       model_valid = 1'b1;
+  // Reference model of the level loop, kept as level numbers 1 to 5
+  integer model_level = 3;
+  integer model_before = 3;
+  logic   model_enabled = 1'b0;
+  integer model_samples = 0;
+  logic   model_late = 1'b0;
+  integer model_verdicts [0:2];
+  logic   model_locked = 1'b0;
+  integer model_pair = 0;
+  integer model_upper_strikes = 0;
+  integer model_lower_strikes = 0;
+  logic   model_valid = 1'b1;
 
-  always @(negedge ck_sam) if (en) model_enabled = 1'b1;
+  function automatic logic [3:0] level_code(input integer number);
+    return 4'((1 << (number - 1)) - 1);
+  endfunction
 
-  always @(negedge en) begin
+  function automatic integer level_number(input logic [3:0] code);
+    return 1 + code[0] + code[1] + code[2] + code[3];
+  endfunction
+
+  task automatic model_reset();
+    model_level = 3;
     model_enabled = 1'b0;
-    model_counted = 1'b0;
-    model_deoc = 1'b0;
-    model_flag = 1'b0;
-    model_count = 0;
-    model_level = 4'b0011;
-  end
+    model_samples = 0;
+    model_late = 1'b0;
+    model_verdicts = '{0, 0, 0};
+    model_locked = 1'b0;
+    model_upper_strikes = 0;
+    model_lower_strikes = 0;
+  endtask
 
-  always @(posedge ck_sam) if (en) begin
-    if (model_counted) begin
-      if (model_count == 3) begin
-        if (model_flag || !model_deoc) model_level = {model_level[2:0], 1'b1};
-        else model_level = {1'b0, model_level[3:1]};
-        model_flag = 1'b0;
-        model_count = 0;
+  // Step on a verdict of +1 (a late conversion in the block) or -1. Three
+  // alternating verdicts lock the pair, and in the lock two successive
+  // contradictions at one level of the pair move it.
+  task automatic model_block(input integer verdict);
+    integer target;
+    if (!model_locked) begin
+      model_verdicts = '{model_verdicts[1], model_verdicts[2], verdict};
+      target = model_level + verdict;
+      if (target < 1) target = 1;
+      if (target > 5) target = 5;
+      if (model_verdicts[0] != 0 && model_verdicts[1] == -model_verdicts[0] && model_verdicts[2] == -model_verdicts[1]) begin
+        model_locked = 1'b1;
+        model_pair = model_level < target ? model_level : target;
+      end
+      model_level = target;
+    end else if (model_level == model_pair + 1) begin
+      model_upper_strikes = verdict > 0 ? model_upper_strikes + 1 : 0;
+      if (model_upper_strikes == 2) begin
+        if (model_level < 5) model_level = model_level + 1;
+        model_pair = model_level - 1;
+        model_upper_strikes = 0;
+        model_lower_strikes = 0;
       end else begin
-        model_flag = model_flag | !model_deoc;
-        model_count = model_count + 1;
+        model_level = model_pair;
+      end
+    end else begin
+      model_lower_strikes = verdict < 0 ? model_lower_strikes + 1 : 0;
+      if (model_lower_strikes == 2) begin
+        if (model_level > 1) model_level = model_level - 1;
+        model_pair = model_level;
+        model_upper_strikes = 0;
+        model_lower_strikes = 0;
+      end else begin
+        model_level = model_pair + 1;
       end
     end
-    model_deoc = deoc;
-    model_counted = model_enabled;
+  endtask
+
+  initial model_reset();
+
+  always @(negedge ck_sam) if (en === 1'b1) model_enabled = 1'b1;
+
+  always @(negedge en) model_reset();
+
+  // Check the level just after the rising edge and just after its update
+  always @(posedge ck_sam) if (en === 1'b1) begin
+    model_before = model_level;
+    if (model_enabled) begin
+      model_late = model_late | (deoc !== 1'b1);
+      model_samples = model_samples + 1;
+      if (model_samples == 4) begin
+        model_block(model_late ? 1 : -1);
+        model_samples = 0;
+        model_late = 1'b0;
+      end
+    end
+    #0.2;
+    if (en === 1'b1 && model_valid)
+      expect_true(level === level_code(model_before),
+                  $sformatf("level %b before its update, expected %b", level, level_code(model_before)));
+    #(UPDATE_DELAY);
+    if (en === 1'b1 && model_valid)
+      expect_true(level === level_code(model_level),
+                  $sformatf("level %b after its update, expected %b", level, level_code(model_level)));
   end
 
   // Conversion scoreboard
@@ -221,15 +293,15 @@ module logic_tb;
     window_rises = window_rises + 1;
     expect_true(track === 1'b0 && eoc === 1'b0, "cmp_clk rose while tracking or after eoc");
     if (window_rises == 1)
-      expect_true($realtime - track_fall >= START_CELLS * CELL_DELAY - TOLERANCE,
+      expect_true($realtime - track_fall >= HELD_DELAY - TOLERANCE,
                   $sformatf("first comparison %0.3f ns after track fell", $realtime - track_fall));
   end
 
-  always @(negedge cmp_clk) if (converting && ck_sam === 1'b0 && eoc === 1'b0) begin
+  always @(negedge cmp_clk) if (converting && en === 1'b1 && ck_sam === 1'b0 && eoc === 1'b0) begin
     real settle;
     real expected;
     settle = $realtime - ready_rise;
-    expected = (level[2] ? SETTLE_FAST_CELLS : SETTLE_SLOW_CELLS) * CELL_DELAY;
+    expected = settle_delay();
     expect_true(settle > expected - TOLERANCE && settle < expected + TOLERANCE,
                 $sformatf("DAC settle %0.3f ns at level code %b, expected %0.3f ns", settle, level, expected));
   end
@@ -254,8 +326,6 @@ module logic_tb;
       ones_seen = ones_seen | dout;
       zeros_seen = zeros_seen | ~dout;
     end
-    if (model_valid)
-      expect_true(level === model_level, $sformatf("level %b, expected %b", level, model_level));
     #1.3;
     expect_true(eoc === 1'b0 && cmp_clk === 1'b0 && cmd_p_hi === 9'h1ff && cmd_n_hi === 9'h1ff &&
                 cmd_p_lo === 9'h0 && cmd_n_lo === 9'h0, "sequencer not reset after the rising edge");
@@ -289,8 +359,8 @@ module logic_tb;
       fail($sformatf("dout or late changed away from the rising edge"));
 
   always @(level) begin
-    if ($realtime != last_rise && $realtime != reset_time && $realtime > 0)
-      fail($sformatf("level changed away from the rising edge to %b", level));
+    if ($realtime != last_rise + UPDATE_DELAY && $realtime != reset_time && $realtime > 0)
+      fail($sformatf("level changed away from its update edge to %b", level));
     checks = checks + 1;
     if (!(level === 4'b0000 || level === 4'b0001 || level === 4'b0011 || level === 4'b0111 || level === 4'b1111))
       fail($sformatf("level %b is not a thermometer code", level));
@@ -312,10 +382,9 @@ module logic_tb;
     expect_true(track === ck_sam && dac_fire === !ck_sam, $sformatf("track or dac_fire wrong %s", where));
   endtask
 
-  // Input codes and per-conversion conditions
-  integer conversion = 0;
+  // Input codes
+  integer inputs_used = 0;
   integer seed = 12345;
-  logic   late_schedule [1:4 * BLOCKS];
 
   function automatic real next_input(input integer number);
     real fixed [0:11];
@@ -325,105 +394,254 @@ module logic_tb;
     return (seed % 1024) + 0.25 + 0.5 * ((seed >> 12) % 2);
   endfunction
 
-  always @(posedge ck_sam) if (en) begin
+  always @(posedge ck_sam) if (en === 1'b1) begin
     #1;
-    vin = next_input(conversion);
-    conversion = conversion + 1;
+    vin = next_input(inputs_used);
+    inputs_used = inputs_used + 1;
   end
 
-  // Slow the comparator so that eoc comes in time but deoc after the edge
-  always @(negedge ck_sam) if (en && !fixed_decision_time)
-    decision_time = (conversion <= 4 * BLOCKS && late_schedule[conversion]) ? (level[2] ? 6.0 : 5.5) : 0.9;
+  // Conversions from wake-up, each with the lowest level at which it is in time
+  integer conversion = 0;
+  integer need [1:MAX_CONVERSIONS];
+  integer level_of [1:MAX_CONVERSIONS];
+
+  always @(negedge en) conversion = 0;
+
+  // Slow the comparator below the needed level, so that eoc comes in time
+  // but deoc after the edge (66.5 ns after the falling edge at every level)
+  always @(negedge ck_sam) if (en === 1'b1) begin
+    conversion = conversion + 1;
+    if (conversion <= MAX_CONVERSIONS) level_of[conversion] = level_number(level);
+    if (!fixed_decision_time)
+      decision_time = (conversion <= MAX_CONVERSIONS && level_number(level) < need[conversion]) ?
+                      6.41 - 1.8 * settle_delay() : 0.9;
+  end
+
+  // Draw from a fixed-seed generator of its own, apart from the input codes
+  integer draw_state = 7;
+
+  function automatic integer next_draw();
+    draw_state = (draw_state * 1103515245 + 12345) & 32'h7fffffff;
+    return draw_state >> 16;
+  endfunction
 
   task automatic wait_until(input real time_ns);
     #(time_ns - $realtime);
   endtask
 
-  task automatic schedule_block(input integer block, input logic [3:0] late_pattern);
-    for (int n = 0; n < 4; n++) late_schedule[4 * block - 3 + n] = late_pattern[n];
+  // Give every conversion of blocks first to last the needed levels of pattern
+  task automatic plan(input integer first, input integer last, input string pattern);
+    for (int block = first; block <= last; block++)
+      for (int n = 0; n < 4; n++) need[4 * block - 3 + n] = pattern[n] - 8'd48;
+  endtask
+
+  task automatic clear_plan();
+    for (int n = 1; n <= MAX_CONVERSIONS; n++) need[n] = 1;
+  endtask
+
+  // Wait for the level update after a block
+  task automatic wait_block(input integer block);
+    wait (conversion >= 4 * block);
+    @(posedge ck_sam);
+    #(UPDATE_DELAY + 0.5);
+  endtask
+
+  // Compare the level of every conversion of each block with one digit of levels
+  task automatic expect_blocks(input integer first, input string levels, input string what);
+    integer block;
+    integer expected;
+    integer seen [0:3];
+    for (int b = 0; b < levels.len(); b++) begin
+      block = first + b;
+      expected = levels[b] - 8'd48;
+      for (int n = 0; n < 4; n++) seen[n] = level_of[4 * block - 3 + n];
+      expect_true(seen[0] == expected && seen[1] == expected && seen[2] == expected && seen[3] == expected,
+                  $sformatf("%s: block %0d ran at levels %0d %0d %0d %0d, expected %0d",
+                            what, block, seen[0], seen[1], seen[2], seen[3], expected));
+    end
+  endtask
+
+  // Raise en 10 ns into the high or 20 ns into the low phase of ck_sam
+  task automatic wake(input logic while_high);
+    if (while_high) begin
+      @(posedge ck_sam);
+      #10;
+    end else begin
+      @(negedge ck_sam);
+      #20;
+    end
+    en = 1'b1;
+  endtask
+
+  // Drop en in the middle of a conversion and check the reset state
+  task automatic sleep(input string where);
+    @(negedge ck_sam);
+    #35;
+    en = 1'b0;
+    #0.5;
+    check_reset(where);
+    clear_plan();
+    #200;
   endtask
 
   // Stimulus
   initial begin
-    for (int n = 1; n <= 4 * BLOCKS; n++) late_schedule[n] = 1'b0;
-    schedule_block(4, 4'b1111);
-    schedule_block(5, 4'b1111);
-    schedule_block(6, 4'b1111);
-    schedule_block(7, 4'b1111);
-    schedule_block(8, 4'b1111);
-    schedule_block(10, 4'b0100);
-    schedule_block(12, 4'b1000);
+    // Drive en from unknown to low, so every register sees a reset edge
+    clear_plan();
+    #1 en = 1'b0;
 
     $display("reset with ck_sam running");
     wait_until(245.0);
     check_reset("after reset");
 
-    $display("wake-up, in-time deoc");
+    $display("wake-up with ck_sam low, the empty edge ignored");
+    plan(4, 8, "6666");
+    plan(10, 10, "1161");
+    plan(12, 12, "1116");
     wait_until(250.0);
     en = 1'b1;
-    wait_until(790.0);
-    expect_true(level === 4'b0011, "level left 3 before the first block of four ended");
-    wait_until(810.0);
-    expect_true(level === 4'b0001, $sformatf("level %b after the first in-time block, expected 0001", level));
+    wait_block(2);
+    expect_blocks(1, "32", "wake-up with ck_sam low");
 
-    $display("fast comparator in block 3");
-    wait_until(1205.0);
+    $display("fast comparator in block 3, saturation at level 1");
     fixed_decision_time = 1'b1;
     decision_time = 0.2;
-    wait_until(1605.0);
+    wait_block(3);
     fixed_decision_time = 1'b0;
-    expect_true(level === 4'b0000, "level did not saturate at 1");
+    wait_block(4);
+    expect_blocks(3, "11", "saturation at level 1");
 
-    $display("late deoc, stepping up to level 5");
-    wait_until(3210.0);
-    expect_true(level === 4'b1111, $sformatf("level %b after four late blocks, expected 1111", level));
-    wait_until(3610.0);
-    expect_true(level === 4'b1111, "level did not saturate at 5");
+    $display("late deoc, stepping up to level 5 and saturating");
+    wait_block(9);
+    expect_blocks(5, "23455", "late deoc");
 
     $display("single late conversions in a block");
-    wait_until(4010.0);
-    expect_true(level === 4'b0111, "level did not step down after an in-time block");
-    wait_until(4410.0);
-    expect_true(level === 4'b1111, "one late conversion did not step the level up");
-    wait_until(4810.0);
-    expect_true(level === 4'b0111, "level did not step down after an in-time block");
-    wait_until(5210.0);
-    expect_true(level === 4'b1111, "a late last sample of a block did not step the level up");
+    wait_block(13);
+    expect_blocks(10, "4545", "single late conversions");
 
     $display("unfinished conversions");
     fixed_decision_time = 1'b1;
     decision_time = 8.0;
-    wait_until(5505.0);
+    wait_block(14);
     decision_time = 0.9;
     fixed_decision_time = 1'b0;
+    wait_block(15);
+    expect_blocks(14, "45", "unfinished conversions");
 
     $display("deoc moving across the rising edge");
     model_valid = 1'b0;
     force_deoc = 1'b1;
-    for (int n = 0; n < 12; n++) begin
-      wait_until(5600.0 + 100.0 * n - 0.5);
-      deoc_forced = n[0];
-      #(0.5 + 0.001 * (n - 6));
-      deoc_forced = !n[0];
+    begin
+      realtime first_edge;
+      first_edge = last_rise + HIGH_TIME + LOW_TIME;
+      for (int n = 0; n < 12; n++) begin
+        wait_until(first_edge + (HIGH_TIME + LOW_TIME) * n - 0.5);
+        deoc_forced = n[0];
+        #(0.5 + 0.001 * (n - 6));
+        deoc_forced = !n[0];
+      end
     end
     force_deoc = 1'b0;
 
     $display("reset in the middle of a conversion");
-    wait_until(6850.0);
-    en = 1'b0;
-    #0.5;
-    check_reset("after en fell in a conversion");
+    sleep("after en fell in a conversion");
     model_valid = 1'b1;
-    wait_until(6950.0);
-    en = 1'b1;
-    wait_until(7490.0);
-    expect_true(level === 4'b0011, "level left 3 before the first block after the second wake-up");
-    wait_until(7510.0);
-    expect_true(level === 4'b0001, "level did not step down after the second wake-up");
 
-    wait_until(7600.0);
+    $display("wake-up with ck_sam high, conversion 1 counted");
+    plan(1, 1, "6111");
+    plan(2, 12, "4444");
+    wake(1'b1);
+    wait_block(2);
+    expect_blocks(1, "34", "wake-up with ck_sam high");
+
+    $display("slow corner, a dither of levels 3 and 4 stepping every four conversions");
+    wait_block(12);
+    expect_blocks(3, "3434343434", "dither of levels 3 and 4");
+    sleep("after the dither");
+
+    $display("fast codes in the first block at a slow corner, no lock a level low");
+    plan(1, 1, "1111");
+    plan(2, 13, "4444");
+    wake(1'b0);
+    wait_block(13);
+    expect_blocks(1, "3234343434343", "fast codes after wake-up");
+    sleep("after the fast codes");
+
+    $display("level 3 late for some codes and in time for others, two levels only");
+    plan(1, 1, "3433");
+    plan(2, 2, "4334");
+    plan(3, 3, "3343");
+    plan(4, 4, "3433");
+    plan(5, 5, "3333");
+    plan(6, 6, "4343");
+    plan(7, 7, "4333");
+    plan(8, 8, "3334");
+    plan(9, 9, "3333");
+    plan(10, 10, "3433");
+    plan(11, 11, "3334");
+    plan(12, 12, "4333");
+    plan(13, 13, "3333");
+    plan(14, 14, "3343");
+    plan(15, 15, "3433");
+    plan(16, 16, "4333");
+    wake(1'b0);
+    wait_block(16);
+    expect_blocks(1, "3434343434343434", "code-dependent level 3");
+    sleep("after the code-dependent case");
+
+    $display("drift, one contradiction at each level of the pair keeps the lock");
+    plan(1, 26, "4444");
+    plan(6, 6, "5555");
+    plan(9, 9, "3333");
+    plan(12, 18, "5555");
+    wake(1'b1);
+    wait_block(11);
+    expect_blocks(1, "34343434343", "one contradiction");
+
+    $display("drift, level 4 late at two turns moves the pair up");
+    wait_block(18);
+    expect_blocks(12, "4345454", "drift up");
+
+    $display("drift, level 4 in time at two turns moves the pair down");
+    wait_block(26);
+    expect_blocks(19, "54543434", "drift down");
+    sleep("after the drift");
+
+    $display("pair move past level 5, level 5 held");
+    plan(1, 4, "5555");
+    plan(5, 11, "6666");
+    wake(1'b0);
+    wait_block(11);
+    expect_blocks(1, "34545455455", "pair move past level 5");
+    sleep("after the move past level 5");
+
+    $display("pair move past level 1, level 1 held");
+    plan(1, 4, "2222");
+    plan(5, 11, "1111");
+    wake(1'b1);
+    wait_block(11);
+    expect_blocks(1, "32121211211", "pair move past level 1");
+    sleep("after the move past level 1");
+
+    $display("random verdicts against the reference model");
+    for (int run = 0; run < 3; run++) begin
+      integer corner;
+      corner = 3 + run;
+      for (int block = 1; block <= 40; block++) begin
+        case (next_draw() % 4)
+          0: if (corner > 1) corner = corner - 1;
+          1: if (corner < 6) corner = corner + 1;
+          default: ;
+        endcase
+        for (int n = 0; n < 4; n++) need[4 * block - 3 + n] = corner + (next_draw() % 4 == 0);
+      end
+      wake(run[0]);
+      wait_block(40);
+      sleep("after the random verdicts");
+    end
+
     expect_true(ones_seen === 10'h3ff && zeros_seen === 10'h3ff, "some dout bit never took both values");
-    expect_true(conversions_checked >= 60, $sformatf("only %0d conversions checked", conversions_checked));
+    expect_true(conversions_checked >= 400, $sformatf("only %0d conversions checked", conversions_checked));
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);

@@ -12,6 +12,16 @@ TRIM_TEMP = 27
 TRIM_VDD = 1.2
 KEYS = ("sar", "trip_low", "trip_high", "code", "level1", "level5", "code16", "code0", "code31")
 
+# Comparison phase
+# Each comparison is read 1.9 ns after the clock edge. One in which neither output has risen by then
+# would count as a negative decision, so it is run again with the phase doubled, at most RETRIES times,
+# and the run stops if it is still unresolved.
+CLOCK_EDGE = 0.3e-9
+DECISION_TIME = 1.9e-9
+CLOCK_TAIL = 0.8e-9
+RETRIES = 2
+STOPS = tuple(CLOCK_EDGE + DECISION_TIME * 2**retry for retry in range(RETRIES + 1))
+
 DUT = """
 .param vsup={trim_vdd}
 .param vid=0
@@ -24,6 +34,7 @@ DUT = """
 .param l2=0
 .param l1=0
 .param l0=0
+.param thigh=3n
 
 vsup vdd 0 {{vsup}}
 vl3 lvl3 0 {{l3*vsup}}
@@ -43,33 +54,57 @@ rinn srcn inn 100k
 cdacp inp 0 7.8p
 cdacn inn 0 7.8p
 
-vck ck 0 pulse(0 {{vsup}} 0.3n 100p 100p 3n 6n)
+vck ck 0 pulse(0 {{vsup}} 0.3n 100p 100p {{thigh}} {{2*thigh}})
 xbuf clk ck vdd 0 sg13g2_buf_4
 xdut inp inn clk outp outn trim4 trim3 trim2 trim1 trim0 lvl3 lvl2 lvl1 lvl0 vdd 0 comparator_core
 xloadp loadp outp vdd 0 sg13g2_inv_1
 xloadn loadn outn vdd 0 sg13g2_inv_1
 """
 
-COMPARE = """reset
+COMPARE = """set positive = 0
+set resolved = 0
+foreach stop {stops}
+if $resolved eq 0
+let high = $stop + {tail}
+set highv = "$&high"
+alterparam thigh = $highv
+reset
 option temp = {temp}
-tran 10p 2.2n
+tran 10p $stop
 let last = length(v(outp)) - 1
 let d = v(outp)[last] - v(outn)[last]
+if abs(d) gt {half}
+set resolved = 1
+if d gt 0
+set positive = 1
+end
+else
+echo SLOW {where} phase $stop
+end
+destroy all
+end
+end
+if $resolved eq 0
+echo UNRESOLVED {where}
+quit
+end
 """
 
 
-def compare(temp):
-    return COMPARE.format(temp=temp)
+def compare(temp, supply, where):
+    """Control lines of one comparison, which leave its decision in $positive; where names it in the log."""
+    stops = " ".join(f"{stop:.4g}" for stop in STOPS)
+    return COMPARE.format(stops=stops, tail=f"{CLOCK_TAIL:.4g}", temp=temp, half=f"{supply / 2:g}", where=where)
 
 
-def bisection(tag, temp):
+def bisection(tag, temp, supply):
     """Control lines that find the trip point and echo it under tag."""
     return (f"* trip point {tag}\n"
             f"set lo = {-WINDOW}\nset hi = {WINDOW}\n"
             f"repeat {STEPS}\n"
             "let mid = ($lo + $hi) / 2\nset midv = \"$&mid\"\nalterparam vid = $midv\n"
-            + compare(temp) +
-            "if d gt 0\nset hi = \"$midv\"\nelse\nset lo = \"$midv\"\nend\ndestroy all\nend\n"
+            + compare(temp, supply, f"{tag} at vid $midv") +
+            "if $positive eq 1\nset hi = \"$midv\"\nelse\nset lo = \"$midv\"\nend\nend\n"
             f"let trip = ($lo + $hi) / 2\necho TRIM {tag} $&trip\n")
 
 
@@ -89,8 +124,8 @@ def control(vdd, temp):
     # Results live in shell variables, because destroy all drops the vectors of each run.
     lines.append(set_level(1) + "alterparam vid = 0")
     for k in range(4, -1, -1):
-        lines.append(f"alterparam t{k} = 1\n" + compare(TRIM_TEMP)
-                     + f"if d gt 0\nset c{k} = 1\nelse\nset c{k} = 0\nalterparam t{k} = 0\nend\ndestroy all")
+        lines.append(f"alterparam t{k} = 1\n" + compare(TRIM_TEMP, TRIM_VDD, f"sar bit {k} at vid 0")
+                     + f"if $positive eq 1\nset c{k} = 1\nelse\nset c{k} = 0\nalterparam t{k} = 0\nend")
     lines.append("let sar = 16 * $c4 + 8 * $c3 + 4 * $c2 + 2 * $c1 + $c0\necho TRIM sar $&sar")
 
     # take the next code up by ripple carry, keep the code at 31
@@ -102,9 +137,9 @@ def control(vdd, temp):
     lines.append("\n".join(carry))
 
     # keep whichever of the two codes lies closer to zero offset
-    lines.append("".join(f"alterparam t{k} = $c{k}\n" for k in range(5)) + bisection("trip_low", TRIM_TEMP)
+    lines.append("".join(f"alterparam t{k} = $c{k}\n" for k in range(5)) + bisection("trip_low", TRIM_TEMP, TRIM_VDD)
                  + "set low = \"$&trip\"")
-    lines.append("".join(f"alterparam t{k} = $n{k}\n" for k in range(5)) + bisection("trip_high", TRIM_TEMP)
+    lines.append("".join(f"alterparam t{k} = $n{k}\n" for k in range(5)) + bisection("trip_high", TRIM_TEMP, TRIM_VDD)
                  + "set high = \"$&trip\"")
     lines.append("let pick = abs($high) lt abs($low)\n"
                  + "".join(f"let f{k} = pick * $n{k} + (1 - pick) * $c{k}\nset f{k} = \"$&f{k}\"\n" for k in range(5))
@@ -112,11 +147,11 @@ def control(vdd, temp):
 
     # measure at the corner
     lines.append(f"alterparam vsup = {vdd}")
-    lines.append("".join(f"alterparam t{k} = $f{k}\n" for k in range(5)) + set_level(1) + bisection("level1", temp))
-    lines.append(set_level(5) + bisection("level5", temp))
+    lines.append("".join(f"alterparam t{k} = $f{k}\n" for k in range(5)) + set_level(1) + bisection("level1", temp, vdd))
+    lines.append(set_level(5) + bisection("level5", temp, vdd))
     for code in (16, 0, 31):
         bits = [(code >> k) & 1 for k in range(5)]
-        lines.append(set_code(bits) + set_level(1) + bisection(f"code{code}", temp))
+        lines.append(set_code(bits) + set_level(1) + bisection(f"code{code}", temp, vdd))
     return ".control\n" + "\n\n".join(lines) + "\n.endc\n"
 
 
@@ -128,9 +163,13 @@ def deck(header, netlist, core, stdcells, vdd, temp):
 
 
 def parse(text):
-    """Read the TRIM lines of an ngspice log into a dict; fail on anything missing or garbled."""
+    """Read the TRIM lines of an ngspice log into a dict; fail on an unresolved comparison or on anything
+    missing or garbled."""
     found = {}
     for line in text.splitlines():
+        if line.startswith("UNRESOLVED "):
+            raise ValueError(f"comparison {line.split(None, 1)[1]} unresolved: neither comparator output rose "
+                             f"within {(STOPS[-1] - CLOCK_EDGE) * 1e9:.3g} ns of the clock edge")
         if not line.startswith("TRIM "):
             continue
         parts = line.split()
@@ -147,6 +186,11 @@ def parse(text):
         if key != "code" and abs(found[key]) > WINDOW - 2 * WINDOW / 2**STEPS:
             raise ValueError(f"{key} lies at the edge of the +-{WINDOW * 1e3:.0f} mV search window")
     return found
+
+
+def retried(text):
+    """The number of comparisons that were run again with a longer phase."""
+    return sum(1 for line in text.splitlines() if line.startswith("SLOW "))
 
 
 def figures(found):
@@ -192,6 +236,7 @@ def main():
         found = parse(run.stdout)
     except ValueError as error:
         sys.exit(f"trim: {error}")
+    print(f"trim: {retried(run.stdout)} comparison phases ended unresolved and were run again longer")
     for name, value in figures(found).items():
         print(f"{name} = {value:g}")
 

@@ -5,6 +5,7 @@ import math
 
 import numpy as np
 
+from .stress import subcircuits
 from .waves import WaveError, crossings, value_at
 
 BITS = 10
@@ -13,6 +14,21 @@ LOCKED = range(21, 33)
 DC_LEVELS = range(17, 33)
 OUTPUT_DELAY = 5e-9
 LONGEST_DITHER_RUN = 8
+
+# Register check
+# A register output must cross half supply within REGISTER_WINDOW of a rising edge on its own clock pin,
+# or of reset. The slow corner gives 0.5 ns clock to output at 50 fF and 0.7 ns at 100 fF, and the latch
+# upsets of a run at reltol 1e-3 came 3.9 ns and 4.4 ns after an edge, so the window stays well below those.
+# Timing each register from its own clock pin lets a register clocked by a delayed copy of ck_sam keep
+# the same window. Every clock net must in turn rise within CLOCK_DELAY of a ck_sam edge.
+REGISTER_WINDOW = 2e-9
+CLOCK_DELAY = 5e-9
+CLOCK = "v(ck_sam)"
+LOGIC_PATH = ("xadc", "xcontrol")
+REGISTERED_OUTPUTS = (*(f"dout{bit}" for bit in range(BITS - 1, -1, -1)), "late",
+                      *(f"level{bit}" for bit in range(3, -1, -1)))
+ASYNCHRONOUS_PINS = ("reset_b", "set_b")
+FOLLOWER_STAGES = 4
 
 
 @dataclasses.dataclass
@@ -103,3 +119,160 @@ def figures(found, supply_current):
         "level_max": max(one.level for one in locked),
         "supply_ua": supply_current * 1e6,
     }
+
+
+@dataclasses.dataclass(frozen=True)
+class Register:
+    name: str
+    net: str
+    clock: str
+    resets: tuple
+
+
+def _descend(path, definitions, top):
+    """(ports, nodes, master) of each instance along the path from the top level down, and the instances
+    inside the last one."""
+    chain, instances = [], top
+    for depth, name in enumerate(path, start=1):
+        where = ".".join(path[:depth])
+        match = [entry for entry in instances if entry[0] == name]
+        if not match or match[0][2] not in definitions:
+            raise WaveError(f"the netlist defines no subcircuit for instance {where}")
+        _, nodes, master = match[0]
+        ports, instances = definitions[master]
+        if len(ports) != len(nodes):
+            raise WaveError(f"{where} gives {len(nodes)} nodes to {master}, which has {len(ports)} ports")
+        chain.append((ports, nodes, master))
+    return chain, instances
+
+
+def _vector(path, chain, net):
+    """The waveform vector of a net inside the instance path, followed up through the ports."""
+    depth = len(path)
+    while depth and net in chain[depth - 1][0]:
+        ports, nodes, _ = chain[depth - 1]
+        net = nodes[ports.index(net)]
+        depth -= 1
+    return f"v({'.'.join([*path[:depth], net])})"
+
+
+def registers(netlist_text, library_text, path=LOGIC_PATH, outputs=REGISTERED_OUTPUTS):
+    """Every flip-flop output of the logic as a Register, and each of the outputs that reaches its port
+    through buffers or inverters.
+
+    netlist_text holds the top level and every subcircuit down to the logic, library_text the standard cells.
+    """
+    definitions, top = subcircuits(netlist_text)
+    cells, _ = subcircuits(library_text)
+    chain, instances = _descend(path, definitions, top)
+    ports, _, master = chain[-1]
+
+    def vector(net):
+        return _vector(path, chain, net)
+
+    # Find the flip-flops and the single-input cells
+    found, drivers = {}, {}
+    for name, nodes, cell in instances:
+        if cell not in cells:
+            continue
+        pins = dict(zip(cells[cell][0], nodes))
+        if "clk" in pins and "q" in pins:
+            resets = tuple(vector(pins[pin]) for pin in ASYNCHRONOUS_PINS if pin in pins)
+            for output in ("q", "q_n"):
+                net = pins.get(output)
+                if net is None or (output == "q_n" and _unused(net, instances, ports)):
+                    continue
+                found[net] = Register(f"{net} of {name}", vector(net), vector(pins["clk"]), resets)
+        elif sorted(pins) in (["a", "vdd", "vss", "x"], ["a", "vdd", "vss", "y"]):
+            drivers[pins.get("y", pins.get("x"))] = pins["a"]
+    if not found:
+        raise WaveError(f"the logic {master} holds no flip-flop")
+
+    # Trace each registered output back to its flip-flop
+    result = list(found.values())
+    for output in outputs:
+        net, stages = output, 0
+        while net not in found and net in drivers and stages < FOLLOWER_STAGES:
+            net, stages = drivers[net], stages + 1
+        if net not in found:
+            raise WaveError(f"output {output} of {master} is not driven by a flip-flop")
+        if stages:
+            source = found[net]
+            result.append(Register(f"{output} from {source.name}", vector(output), source.clock, source.resets))
+    return result
+
+
+def _unused(net, instances, ports):
+    return net not in ports and sum(nodes.count(net) for _, nodes, _ in instances) < 2
+
+
+def saved_vectors(found):
+    """The vectors that the register check reads, each once."""
+    names = [CLOCK]
+    for register in found:
+        names += [register.net, register.clock, *register.resets]
+    return list(dict.fromkeys(names))
+
+
+def register_faults(wave, found, vdd):
+    """(time, message) of every register change away from its clock edge and every clock edge away from ck_sam,
+    in time order. A vector missing from the table raises WaveError."""
+    for name in saved_vectors(found):
+        if name not in wave:
+            owners = [register.name for register in found if name in (register.net, register.clock, *register.resets)]
+            raise WaveError(f"the waveform table has no {name}" + (f", needed for {owners[0]}" if owners else ""))
+    time, half = wave["time"], vdd / 2
+    faults = []
+
+    # Check every clock net against ck_sam
+    sampling = np.sort(np.concatenate([crossings(time, wave[CLOCK], half, rising=True),
+                                       crossings(time, wave[CLOCK], half, rising=False)]))
+    for clock in dict.fromkeys(register.clock for register in found):
+        if clock == CLOCK:
+            continue
+        for edge in crossings(time, wave[clock], half, rising=True):
+            before = sampling[sampling <= edge]
+            if not len(before) or edge - before[-1] > CLOCK_DELAY:
+                since = f"{(edge - before[-1]) * 1e9:.2f} ns after the ck_sam edge at {before[-1] * 1e9:.2f} ns" \
+                    if len(before) else "before any ck_sam edge"
+                faults.append((edge, f"clock {clock} rises at {edge * 1e9:.2f} ns, {since}; a clock must rise within "
+                                     f"{CLOCK_DELAY * 1e9:g} ns of a ck_sam edge"))
+
+    # Check every register output against its own clock and reset
+    for register in found:
+        edges = crossings(time, wave[register.clock], half, rising=True)
+        events = [edges]
+        for reset in register.resets:
+            events.append(crossings(time, wave[reset], half, rising=False))
+            if wave[reset][0] < half:
+                events.append(time[:1])
+        events = np.unique(np.concatenate(events))
+        rises = crossings(time, wave[register.net], half, rising=True)
+        falls = crossings(time, wave[register.net], half, rising=False)
+        changes = sorted([(when, "rose") for when in rises] + [(when, "fell") for when in falls])
+        used = set()
+        for when, direction in changes:
+            near = [event for event in events if 0 <= when - event <= REGISTER_WINDOW and event not in used]
+            if near:
+                used.add(near[-1])
+                continue
+            if len(edges):
+                nearest = edges[np.argmin(np.abs(edges - when))]
+                offset = when - nearest
+                where = (f"{abs(offset) * 1e9:.2f} ns {'after' if offset >= 0 else 'before'} the nearest rising "
+                         f"edge of {register.clock} at {nearest * 1e9:.2f} ns")
+            else:
+                where = f"while its clock {register.clock} never rises"
+            again = any(0 <= when - event <= REGISTER_WINDOW for event in events)
+            rule = "its second change after one clock edge" if again else \
+                f"a change must come within {REGISTER_WINDOW * 1e9:g} ns of a clock edge or of reset"
+            faults.append((when, f"register {register.name} {direction} at {when * 1e9:.2f} ns, {where}; {rule}"))
+    return sorted(faults, key=lambda fault: fault[0])
+
+
+def check_registers(wave, found, vdd):
+    """Fail the run on its first register change away from a clock edge."""
+    faults = register_faults(wave, found, vdd)
+    if faults:
+        count = f" ({len(faults)} faults in all)" if len(faults) > 1 else ""
+        raise WaveError(f"register check: {faults[0][1]}{count}")

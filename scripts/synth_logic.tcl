@@ -7,7 +7,7 @@ set out $::env(OUT)
 
 # Read the cells as black boxes, then the design
 read_liberty -lib $liberty
-read_slang $rtl --top sar_control
+read_slang {*}$rtl --top sar_control
 
 # Synthesise and map onto the typical library
 hierarchy -top sar_control

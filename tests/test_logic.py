@@ -50,12 +50,47 @@ def test_empty_log():
         logic.parse_log("")
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not installed")
-def test_bench_runs(tmp_path):
-    print("running the bench in", tmp_path)
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py")], cwd=ROOT,
+LOOP_CASES = (
+    "wake-up with ck_sam low, the empty edge ignored",
+    "wake-up with ck_sam high, conversion 1 counted",
+    "slow corner, a dither of levels 3 and 4 stepping every four conversions",
+    "fast codes in the first block at a slow corner, no lock a level low",
+    "level 3 late for some codes and in time for others, two levels only",
+    "drift, one contradiction at each level of the pair keeps the lock",
+    "drift, level 4 late at two turns moves the pair up",
+    "drift, level 4 in time at two turns moves the pair down",
+    "pair move past level 5, level 5 held",
+    "pair move past level 1, level 1 held",
+    "deoc moving across the rising edge",
+)
+
+
+def run_bench(root, workdir):
+    environment = dict(os.environ, SIGNOFF_DIR=str(workdir))
+    result = subprocess.run([sys.executable, str(root / "benches" / "logic.py")], cwd=root,
                             env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    figures = [line for line in result.stdout.splitlines() if " = " in line]
+    return result.stdout
+
+
+def test_bench_runs(tmp_path):
+    print("running the bench in", tmp_path)
+    output = run_bench(ROOT, tmp_path)
+    figures = [line for line in output.splitlines() if " = " in line]
     assert figures == ["failures = 0", "unknown_outputs = 0"]
+    progress = output.splitlines()
+    for case in LOOP_CASES:
+        assert f"  {case}" in progress, f"case not run: {case}"
+
+
+def test_bench_fails_on_level_sense(tmp_path):
+    print("running the bench on a copy with the level-sense fault")
+    copy = tmp_path / "project"
+    for name in ("benches/logic.py", "benches/logic_tb.sv", "design/rtl/level_loop.sv", "design/rtl/sar_control.sv"):
+        (copy / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, copy / name)
+    patch = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "level_sense.patch")],
+                           cwd=copy, capture_output=True, text=True)
+    assert patch.returncode == 0, patch.stdout + patch.stderr
+    figures = dict(line.split(" = ") for line in run_bench(copy, tmp_path / "run").splitlines() if " = " in line)
+    assert int(figures["failures"]) > 0

@@ -2,10 +2,8 @@
 
 package sar_timing;
 
-  // Delay cells (sg13g2_dlygate4sd3_1) in each timing chain
-  localparam int START_CELLS = 2;
-  localparam int SETTLE_FAST_CELLS = 1;
-  localparam int SETTLE_SLOW_CELLS = 2;
+  // Delay cells (sg13g2_dlygate4sd3_1) that hold the sequencer reset
+  localparam int RESET_CELLS = 1;
 
 endpackage
 
@@ -48,7 +46,10 @@ module sar_control (
   input  logic       cmp_p,
   input  logic       cmp_n,
   input  logic       deoc,
+  input  logic       held,
+  input  logic       settle_done,
   output logic       cmp_clk,
+  output logic       settle_go,
   output logic       track,
   output logic       dac_fire,
   output logic [9:1] cmd_p_hi,
@@ -66,11 +67,9 @@ module sar_control (
   logic       enabled;
   logic       track_delayed;
   logic       sequencer_reset_b;
-  logic       start_wait;
+  logic       held_b;
   logic       ready;
   logic       ready_b;
-  logic       odd_bit;
-  logic       settled;
   logic       stop;
   logic [9:0] decided;
   logic [9:0] armed;
@@ -90,13 +89,10 @@ module sar_control (
     if (!en) enabled <= 1'b0;
     else enabled <= en;
 
-  // Time the sequencer reset and the first comparison from track.
-  // The reset is held for one delay cell after ck_sam rises, so the output
-  // registers capture the decisions first. The first comparison waits for
-  // START_CELLS delay cells after track falls, so both switch gates are off
-  // (timing exception: a fixed delay, not a timed path).
-  sar_delay #(.CELLS(1)) reset_delay (.a(track), .y(track_delayed));
-  sar_delay #(.CELLS(START_CELLS - 1)) start_delay (.a(track_delayed), .y(start_wait));
+  // Hold the sequencer reset for one delay cell after ck_sam rises, so the
+  // output registers capture the decisions first (timing exception: a fixed
+  // delay, not a timed path)
+  sar_delay #(.CELLS(RESET_CELLS)) reset_delay (.a(track), .y(track_delayed));
   sg13g2_nor2b_2 reset_gate (.Y(sequencer_reset_b), .A(track_delayed), .B_N(enabled));
 
   // Combine the comparator outputs
@@ -139,32 +135,17 @@ module sar_control (
   assign cmd_n_hi = low_b[9:1];
   assign eoc = decided[0];
 
-  // Time the DAC settling on two chains used by alternate bits.
-  // Each chain has a whole decision cycle to clear, so a fast comparator
-  // never meets a chain still high from the bit before.
-  assign odd_bit = armed[9] | armed[7] | armed[5] | armed[3] | armed[1];
+  // Time the DAC settling on the replica driver stage, which runs on the DAC
+  // bank rails, so the wait follows the level as the real settling does
+  // (timing exception: a self-timed loop through the replica)
+  sg13g2_buf_2 settle_buffer (.X(settle_go), .A(ready));
 
-  logic [1:0] settle_in;
-  logic [1:0] settle_fast;
-  logic [1:0] settle_slow;
-  logic [1:0] settle_wait_b;
-  logic [1:0] settle_done;
-
-  sg13g2_and2_1 odd_gate (.X(settle_in[1]), .A(ready), .B(odd_bit));
-  sg13g2_nor2b_1 even_gate (.Y(settle_in[0]), .A(odd_bit), .B_N(ready));
-
-  genvar p;
-  for (p = 0; p < 2; p = p + 1) begin : settle
-    sar_delay #(.CELLS(SETTLE_FAST_CELLS)) fast_delay (.a(settle_in[p]), .y(settle_fast[p]));
-    sar_delay #(.CELLS(SETTLE_SLOW_CELLS - SETTLE_FAST_CELLS)) slow_delay (.a(settle_fast[p]), .y(settle_slow[p]));
-    sg13g2_o21ai_1 tap (.Y(settle_wait_b[p]), .A1(settle_slow[p]), .A2(level[2]), .B1(settle_fast[p]));
-    sg13g2_nor2b_1 done (.Y(settle_done[p]), .A(settle_wait_b[p]), .B_N(settle_in[p]));
-  end
-
-  sg13g2_or2_1 settled_gate (.X(settled), .A(settle_done[0]), .B(settle_done[1]));
+  // Start the first comparison once both sampling switches are off
+  // (timing exception: held comes from the switch gates, not a clock)
+  sg13g2_inv_1 held_inverter (.Y(held_b), .A(held));
 
   // Clock the comparator until the tenth decision
-  sg13g2_or4_1 stop_gate (.X(stop), .A(track), .B(start_wait), .C(eoc), .D(settled));
+  sg13g2_or4_1 stop_gate (.X(stop), .A(track), .B(held_b), .C(eoc), .D(settle_done));
   sg13g2_nor2b_2 clock_gate (.Y(cmp_clk), .A(stop), .B_N(enabled));
 
   // Register the result at the rising ck_sam edge
@@ -177,33 +158,12 @@ module sar_control (
       late <= enabled & ~eoc;
     end
 
-  // Level loop
-  logic       deoc_sampled;
-  logic       counted;
-  logic       flag;
-  logic [1:0] count;
+  // Level loop, updated on ck_sam delayed by three delay cells, so the
+  // deoc register has settled (timing exception: a fixed delay, not a timed
+  // path)
+  logic ck_update;
 
-  always_ff @(posedge ck_sam or negedge en)
-    if (!en) begin
-      deoc_sampled <= 1'b0;
-      counted <= 1'b0;
-      flag <= 1'b0;
-      count <= 2'd0;
-      level <= 4'b0011;
-    end else begin
-      deoc_sampled <= deoc;
-      counted <= enabled;
-
-      if (counted) begin
-        count <= count + 2'd1;
-        if (count == 2'd3) begin
-          flag <= 1'b0;
-          if (flag | ~deoc_sampled) level <= {level[2:0], 1'b1};
-          else level <= {1'b0, level[3:1]};
-        end else begin
-          flag <= flag | ~deoc_sampled;
-        end
-      end
-    end
+  sar_delay #(.CELLS(3)) update_delay (.a(ck_sam), .y(ck_update));
+  level_loop loop (.ck_sam(ck_sam), .ck_update(ck_update), .enabled(enabled), .deoc(deoc), .level(level));
 
 endmodule
