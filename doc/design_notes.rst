@@ -86,3 +86,38 @@ The adc runs at ss_cold and ff_cold stopped with "timestep too small" near the n
 reltol to 1e-3 because 1e-4 doubles the CPU time of a run (about 71 s a conversion at 1e-3). Going back
 to 1e-4 or finding the node that stalls the step is the next attempt, with the CPU budget of 55 s a
 conversion at the slow corner still unmet either way.
+
+Flip-flop upset at reltol 1e-3
+------------------------------
+
+In the typical adc run at reltol 1e-3 the deoc register of the level loop (an sg13g2_dfrbpq_1) fell at
+904.4 ns, 4.3 ns after the rising ck_sam edge, while its clock held it. A 1,250 ns copy of the deck
+showed the same upset. The step control of ngspice judges the truncation error on device charge with an
+absolute floor of chgtol (1e-14 C), and a standard-cell node holds only about 1 fC, so that check never
+limits the step on logic nodes and steps of up to 0.44 ns were taken across the edges of deoc. Three
+settings were run on the same 1,250 ns deck at tt, each beside four other runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU time (s)
+     - Time points
+     - Registers
+   * - reltol 1e-3, step limit 0.5 ns
+     - 565
+     - 9,532
+     - deoc register upset at 904.4 ns
+   * - reltol 1e-3, step limit 0.1 ns
+     - 757
+     - 17,159
+     - every register held
+   * - reltol 1e-4, step limit 0.5 ns
+     - 1,411
+     - 28,311
+     - every register held
+
+Lowering chgtol to 1e-16 or 1e-17 at reltol 1e-3 took longer than the 0.1 ns step limit before it had
+finished, and those runs were stopped. The adc bench therefore runs at reltol 1e-3 with a 0.1 ns step
+limit, and its register check fails any run in which a register output changes more than 2 ns after
+its clock edge. The recorded upset is kept as a test case of that check.
