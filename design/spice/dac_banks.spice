@@ -3,8 +3,8 @@
 .subckt dac_banks vddb vssb fire lvl3 lvl2 lvl1 lvl0 vdd vss
 
 * Three slices per rail (15 pF each rail). The 18 S-inverters that switch in one conversion
-* draw 0.27 pC from each rail at tt, which droops a floating rail by about 18 mV over the
-* 70 ns window at level 1.
+* draw about 0.33 pC from each rail at tt and level 1 and 0.40 pC at level 5, which droops a
+* floating rail by 23 to 25 mV over the 70 ns window.
 xboost1 vddb fire lvl3 lvl2 lvl1 lvl0 vdd vss booster
 xboost2 vddb fire lvl3 lvl2 lvl1 lvl0 vdd vss booster
 xboost3 vddb fire lvl3 lvl2 lvl1 lvl0 vdd vss booster
