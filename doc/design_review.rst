@@ -113,3 +113,127 @@ entry says that its part is not built yet.
      - Not fixed yet. The adc stimulus now varies the residue so that the bench can see it, and the
        case is on the pending list.
      - ``adc`` bench settle_conv and level range.
+
+Second round, after the first transistor cut
+--------------------------------------------
+
+The first cut was read as netlists and waveforms and the plan's timing, loop and simulation-cost
+sections were rewritten, and a second reviewer read the new plan. Findings 13 to 22 come from the first
+cut and 23 to 30 from that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - At reltol 1e-3 the deoc register fell 4.3 ns after the rising ck_sam edge while its clock held it,
+       and the loop stepped up with every conversion in time.
+     - serious
+     - The adc run limits its step to 0.1 ns at reltol 1e-3. Its register check fails a run in which
+       any flip-flop output changes more than 2 ns after its own clock edge or reset.
+     - Register check in every ``adc`` run; ``tests/test_register_check.py`` with the recorded upset.
+   * - 14
+     - The level hardly moved the conversion time (eoc at 46.3, 46.5 and 46.2 ns at levels 3, 2 and 1 at
+       ss_cold), so the slow corner was in time at level 1.
+     - serious
+     - The DAC-settle wait is timed by a replica driver stage on the DAC bank rails (settle_replica),
+       and the delay cells are gone from the decision cycle.
+     - Timing sweep (``make timing``) at every corner; goals level_gap_cold and level_gap_hot.
+   * - 15
+     - deoc registered at the edge that ends a conversion reached the flag one edge later, so a block
+       counted one conversion of the old level and an L/L+1 dither became L, L+1, L+2, L+1.
+     - serious
+     - The block state and the level are clocked by a copy of ck_sam three delay cells late, after the
+       fourth deoc of the block is registered and before the sampling edge.
+     - ``logic`` bench, slow-corner dither case.
+   * - 16
+     - The first comparison started 1.08 ns after ck_sam fell at tt, while the switch turned off in
+       1.13 ns at ss_cold and 1.47 ns at ss_hot.
+     - serious
+     - The first comparison starts on held, which the hold detector raises once both switch gates are
+       off.
+     - Fast-ramp run at ss_cold and ss_hot (see the timing notes).
+   * - 17
+     - The trim search counted a comparison in which neither output rose as negative, and sample 4 slid
+       to the edge of the search window.
+     - serious
+     - An unresolved comparison is repeated with twice the phase, at most twice, and the run fails if it
+       is still unresolved.
+     - ``trim`` bench; ``tests/test_trim.py``.
+   * - 18
+     - Raw offset sigma about 7 mV against 4 mV, while the input pair accounts for 3.25 mV.
+     - serious
+     - See the comparator notes.
+     - ``trim`` bench offset_raw_mv over 8 samples.
+   * - 19
+     - Device stress 1.555 V at ss_cold and 1.32 V, where the S-inverter output of the DAC drivers
+       overshot the bank rails.
+     - serious
+     - The S-inverter is cascoded, so no device sits across both bank rails.
+     - ``stress`` bench at every corner.
+   * - 20
+     - The adc run took 69 to 77 s a conversion at reltol 1e-3, and CI 45 minutes on eight cores.
+     - serious
+     - Budgets of 28 CPU-minutes a corner and 40 for the rest of CI; the adc bench prints its CPU time
+       and CI its wall and CPU time.
+     - ``adc`` bench cpu_s; the closing lines of CI.
+   * - 21
+     - The comparator, booster, sinker and delay line schematics had no wires, only a label on every pin.
+     - minor
+     - Redrawn with wires and signal flow.
+     - Reading the schematics; LVS of the drawn core.
+   * - 22
+     - The logic bench drives the comparator outputs itself rather than the real-number model.
+     - minor
+     - Waits for the model.
+     - Not covered yet (on the pending list).
+   * - 23
+     - With T(3) - T(5) of 6 ns, T + Td moving 6% over temperature rests ss_hot at level 5 or at 2/3.
+     - serious
+     - Td's temperature coefficient set against T's, level weights 0, 1, 2, 6 and 12% of VDD.
+     - Timing sweep at both slow ends; adc level rows at ss_cold and ss_hot.
+   * - 24
+     - A block of fast codes at wake-up steps the slow corner down, and a pair formed on the first
+       reversal holds it a level low.
+     - serious
+     - The pair forms only after two reversals between the same two levels and moves after two
+       contradictions at the same level.
+     - ``logic`` bench, fast-codes and drift cases.
+   * - 25
+     - The adc run alone spends the CI budget at reltol 1e-4.
+     - serious
+     - reltol 1e-3 with a 0.1 ns step limit, guarded by the register check, at about half the CPU time
+       of reltol 1e-4.
+     - ``adc`` bench cpu_s at every corner.
+   * - 26
+     - At the wcs capacitor corner the top code reaches 13.3% with 0.5% edge coupling on top.
+     - serious
+     - The bank ratio is built from cap_cmim on both sides and the comparator rails get make-up
+       capacitors to match the DAC rails; the top code is 11.9 to 12.0% at every capacitor corner.
+     - ``stress`` bench at every corner.
+   * - 27
+     - Trim steps sized at ss_cold give 29.5 mV at ff_cold.
+     - serious
+     - The step is sized at the worse of ss_cold and ff_cold.
+     - ``trim`` bench range_mv at every corner.
+   * - 28
+     - Ignoring the first rising edge after en drops conversion 1 when en rises during tracking.
+     - minor
+     - The loop is held in reset by the enabled register, which rises only at the first sampling edge
+       after en, so only an edge that ends no conversion is ignored.
+     - ``logic`` bench wake-up cases with en rising in each phase.
+   * - 29
+     - Dropping a conversion after each change would step the level every five conversions.
+     - minor
+     - No conversion is dropped; the level is updated before the next sampling edge.
+     - ``logic`` bench.
+   * - 30
+     - 70% of a cycle on bank rails at 1.3 times gives a T(1)/T(5) of only 1.19.
+     - minor
+     - At least 80% of a cycle on bank rails (comparator and replica).
+     - Timing sweep.
