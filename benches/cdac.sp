@@ -19,7 +19,8 @@ vlo cmd_lo 0 pwl(0 0 35n 0 35.1n {vdd})
 * side under test, switch held off and comparator input stand-in (15 fF)
 xside top cmd_hi9 cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi
 + cmd_lo9 cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo vddb vssb vref 0 cdac_side
-xsw vin top off vdd 0 bootstrap_switch
+xsw vin top off sense vdd 0 bootstrap_switch
+xhold sense off held vdd 0 hold_detector
 voff off 0 0
 vin vin 0 0.5
 ccmp top 0 15f
@@ -27,7 +28,8 @@ ccmp top 0 15f
 * capacitance probes: the same side with its top driven, and a bare array
 vtopac topac 0 dc 0.5 ac 1
 xsideac topac vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 vddb vssb vref 0 cdac_side
-xswac vin topac off vdd 0 bootstrap_switch
+xswac vin topac off senseac vdd 0 bootstrap_switch
+xholdac senseac off heldac vdd 0 hold_detector
 ccmpac topac 0 15f
 varray toparr 0 dc 0.5 ac 1
 xarray toparr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac

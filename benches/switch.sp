@@ -5,10 +5,11 @@ Bootstrapped switch on-resistance, turn-off and hv stress
 vdd vdd 0 {vdd}
 vck ck 0 pulse(0 {vdd} 50n 100p 100p 29.9n 100n)
 
-* switch with 50 ohm source and the 7.8 pF top plate; 50 uA is pulled through the switch late in the sixth track
+* switch with 50 ohm source, the 7.8 pF top plate and the hold detector on its sense output; 50 uA is pulled through the switch late in the sixth track
 .subckt switch_load vs ck vdd
 rs vs vi 50
-xs vi top ck vdd 0 bootstrap_switch
+xs vi top ck sense vdd 0 bootstrap_switch
+xhold sense ck held vdd 0 hold_detector
 ct top 0 7.8p
 itest top 0 pwl(0 0 560n 0 560.5n -50u 578.5n -50u 579n 0)
 .ends

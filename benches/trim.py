@@ -156,9 +156,11 @@ def control(vdd, temp):
 
 
 def deck(header, netlist, core, stdcells, vdd, temp):
+    # Shunt every node with 10 Gohm: the trim capacitors behind open switches float at DC, and at the
+    # slow corners the operating point otherwise falls back to a transient start that can diverge.
     return ("comparator trim search\n"
             f'.include "{header}"\n.include "{netlist}"\n.include "{stdcells}"\n.include "{core}"\n'
-            ".options method=gear reltol=1e-4\n"
+            ".options method=gear reltol=1e-4 rshunt=1e10\n"
             + DUT.format(trim_vdd=TRIM_VDD) + control(vdd, temp) + ".end\n")
 
 

@@ -121,3 +121,29 @@ Lowering chgtol to 1e-16 or 1e-17 at reltol 1e-3 took longer than the 0.1 ns ste
 finished, and those runs were stopped. The adc bench therefore runs at reltol 1e-3 with a 0.1 ns step
 limit, and its register check fails any run in which a register output changes more than 2 ns after
 its clock edge. The recorded upset is kept as a test case of that check.
+
+Overshoot of the DAC S-inverters
+--------------------------------
+
+At the top code the off device of each S-inverter sat across both DAC bank rails (1.478 V at 12% of
+1.32 V), and the command edge pushed its output 14 to 80 mV past the rails, which gave 1.555 V at
+ss_cold. The worst was bit 1, whose S-inverter was larger than the L-inverter that it drives. The
+S-inverter is now cascoded (a PMOS cascode with its gate on vss and an NMOS cascode with its gate on
+vref), so no device sees the whole bank span, and no L-inverter is narrower than that of bit 5. The
+cascodes add 72 transistors to the adc run. The stress bench at 1.32 V and level 5 then gave 1.429 to
+1.448 V over the five corners, with the worst device a driver cascode.
+
+The first stress bench switched the hi halves of a side down while its lo halves went up, with a skew
+between them, which drove the floating top plates to -0.7 V, outside the 0 to 1 V that the converter
+ever makes. It now switches every half of side p up and every half of side n down, still all 36
+drivers at once. With the first-cut cells the new pattern gives 1.642 V at ss_cold against 1.555 V
+for the old one, so the new bench is not the easier of the two.
+
+Bank weights and ratio
+----------------------
+
+The levels are weighted 0, 1, 2, 6 and 12% of VDD, so that the speed step from level 3 to level 5 is as
+large as the 13% ceiling allows. Both sides of each bank ratio are cap_cmim (the boost units and the
+reservoir), and the comparator rails carry a make-up capacitor so that they load like a DAC slice. The
+top code measured 11.92 to 12.02% at the bcs, typical and wcs capacitor corners (tt devices, 1.32 V),
+and the DAC rails droop 18 to 31 mV over the 70 ns window.

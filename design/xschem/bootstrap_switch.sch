@@ -7,6 +7,7 @@ E {}
 C {iopin.sym} -400 0 0 0 {name=p0 lab=vin}
 C {iopin.sym} -400 40 0 0 {name=p1 lab=top}
 C {ipin.sym} -400 80 0 0 {name=p2 lab=ck}
+C {opin.sym} -400 200 0 0 {name=p5 lab=sense}
 C {iopin.sym} -400 120 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -400 160 0 0 {name=p4 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MI1p model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
@@ -337,6 +338,17 @@ C {lab_pin.sym} 580 1070 2 0 {name=l33S sig_type=std_logic lab=vin}
 N 540 1040 580 1040 {lab=vss}
 C {lab_pin.sym} 580 1040 2 0 {name=l33B sig_type=std_logic lab=vss}
 T {sampling switch, under 450 ohm at ss_cold, two fingers halve the top-side junction} 460 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1040 0 0 {name=Msense model=sg13_hv_nmos w=1u l=0.6u ng=1 m=1 spiceprefix=X}
+N 860 1010 900 1010 {lab=sense}
+C {lab_pin.sym} 900 1010 2 0 {name=l34D sig_type=std_logic lab=sense}
+N 820 1040 780 1040 {lab=g}
+C {lab_pin.sym} 780 1040 0 0 {name=l34G sig_type=std_logic lab=g}
+N 860 1070 900 1070 {lab=vss}
+C {lab_pin.sym} 900 1070 2 0 {name=l34S sig_type=std_logic lab=vss}
+N 860 1040 900 1040 {lab=vss}
+C {lab_pin.sym} 900 1040 2 0 {name=l34B sig_type=std_logic lab=vss}
+T {holds sense low for the hold detector while the gate is up,
+L 0.6 um for 2.9 V gate to drain, W 1 um adds about 1% to the gate node} 780 1110 0 0 0.2 0.2 {}
 T {Bootstrapped sampling switch} -400 -120 0 0 0.3 0.3 {}
 T {ck high tracks, the falling edge of ck samples} -400 -160 0 0 0.3 0.3 {}
 T {The pump lifts p1 to about 2 vdd in hold, so the switch sees about 1.5 vdd of gate drive} -400 -200 0 0 0.3 0.3 {}

@@ -20,6 +20,9 @@ T {top} 55 14 0 1 0.15 0.15 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=ck dir=in}
 L 7 -80 40 -60 40 {}
 T {ck} -55 34 0 0 0.15 0.15 {}
+B 5 77.5 37.5 82.5 42.5 {name=sense dir=out}
+L 7 80 40 60 40 {}
+T {sense} 55 34 0 1 0.15 0.15 {}
 B 5 77.5 57.5 82.5 62.5 {name=vdd dir=inout}
 L 7 80 60 60 60 {}
 T {vdd} 55 54 0 1 0.15 0.15 {}
