@@ -168,6 +168,8 @@ def configuration(name, source=CONFIGURATION):
     adc_cells = [entry for entry in settings.get("bench", []) if entry.get("name") == "adc"]
     if not adc_cells or "cell" not in adc_cells[0]:
         raise WaveError(f"{source} holds no adc bench with its cells")
+    if "include" not in settings:
+        raise WaveError(f"{source} includes no limits file")
     lines = ["# Scratch configuration of the timing sweep, written by make timing",
              f"include = {_toml(settings['include'])}", f"name = {_toml(name)}"]
     for table in ("spice", "library"):
@@ -193,7 +195,7 @@ def _toml(value):
 
 
 def read_run(path):
-    """The figures that one run printed, or None when it printed none of them."""
+    """The figures that one run printed, or None when any of them is missing or garbled."""
     try:
         text = Path(path).read_text(errors="replace")
     except OSError:
@@ -210,43 +212,46 @@ def read_run(path):
     return values
 
 
+def _both(results, corner, level, kind):
+    """The figure of kind "t" or "sum" of both codes in one run, or None when the run is missing."""
+    run = results.get((corner, level))
+    return None if run is None else [run[f"{kind}_{code}_ns"] for code in CODES]
+
+
+def _row(name, corner, values, pick, limit, holds):
+    value = None if values is None else pick(values)
+    return name, corner, value, limit, None if value is None else holds(value)
+
+
 def conditions(results):
-    """(condition, corner, value, limit, met) of each window condition. met is None where a run is missing."""
-    def sums(corner, level):
-        run = results.get((corner, level))
-        return None if run is None else [run[f"sum_{code}_ns"] for code in CODES]
-
-    def times(corner, level):
-        run = results.get((corner, level))
-        return None if run is None else [run[f"t_{code}_ns"] for code in CODES]
-
+    """(condition, corner, value, limit, met) of each window condition. value and met are None where a run
+    is missing."""
     rows = []
     for corner in SLOW_CORNERS:
-        late = sums(corner, 3)
-        rows.append(("T(3) + Td, smaller of the two codes", corner, None if late is None else min(late),
-                     f"more than {WINDOW + MARGIN:g} ns", None if late is None else min(late) > WINDOW + MARGIN))
-        early = sums(corner, 5)
-        rows.append(("T(5) + Td, larger of the two codes", corner, None if early is None else max(early),
-                     f"less than {WINDOW - MARGIN:g} ns", None if early is None else max(early) < WINDOW - MARGIN))
-        low, high = times(corner, 1), times(corner, 5)
-        ratio = None if low is None or high is None else min(one / five for one, five in zip(low, high))
-        rows.append(("T(1)/T(5), smaller of the two codes", corner, ratio, f"at least {RATIO:g}",
-                     None if ratio is None else ratio >= RATIO))
-    cold, hot = sums(SLOW_CORNERS[0], 4), sums(SLOW_CORNERS[1], 4)
-    drift = None if cold is None or hot is None else max(abs(a - b) for a, b in zip(cold, hot))
-    rows.append(("T(4) + Td from -40 C to 105 C, larger move of the two codes", "ss_cold, ss_hot", drift,
-                 f"at most {FLATNESS:g} ns", None if drift is None else drift <= FLATNESS))
+        low, high = _both(results, corner, 1, "t"), _both(results, corner, 5, "t")
+        ratios = None if low is None or high is None else [one / five for one, five in zip(low, high)]
+        rows += [
+            _row("T(3) + Td, smaller of the two codes", corner, _both(results, corner, 3, "sum"), min,
+                 f"more than {WINDOW + MARGIN:g} ns", lambda value: value > WINDOW + MARGIN),
+            _row("T(5) + Td, larger of the two codes", corner, _both(results, corner, 5, "sum"), max,
+                 f"less than {WINDOW - MARGIN:g} ns", lambda value: value < WINDOW - MARGIN),
+            _row("T(1)/T(5), smaller of the two codes", corner, ratios, min,
+                 f"at least {RATIO:g}", lambda value: value >= RATIO),
+        ]
+    cold, hot = (_both(results, corner, 4, "sum") for corner in SLOW_CORNERS)
+    changes = None if cold is None or hot is None else [abs(a - b) for a, b in zip(cold, hot)]
+    rows.append(_row("larger change of T(4) + Td from -40 C to 105 C", ", ".join(SLOW_CORNERS), changes, max,
+                     f"at most {FLATNESS:g} ns", lambda value: value <= FLATNESS))
     for corner in OTHER_CORNERS:
-        late = sums(corner, 1)
-        rows.append(("T(1) + Td, larger of the two codes", corner, None if late is None else max(late),
-                     f"less than {WINDOW - TYPICAL_MARGIN:g} ns", None if late is None else max(late) < WINDOW - TYPICAL_MARGIN))
+        rows.append(_row("T(1) + Td, larger of the two codes", corner, _both(results, corner, 1, "sum"), max,
+                         f"less than {WINDOW - TYPICAL_MARGIN:g} ns", lambda value: value < WINDOW - TYPICAL_MARGIN))
     return rows
 
 
 def table(results, runs):
     """The sweep's table in Markdown. runs lists every planned (corner, level), in order."""
-    lines = ["| Corner | Level | T fast (ns) | T slow (ns) | Td (ns) | Cycle (ns) | T + Td fast (ns) | T + Td slow (ns) "
-             "| Code fast | Code slow |",
+    lines = ["| Corner | Level | T fast (ns) | T slow (ns) | Td (ns) | Cycle (ns) | T + Td fast (ns) "
+             "| T + Td slow (ns) | Code fast | Code slow |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for corner, level in runs:
         run = results.get((corner, level))

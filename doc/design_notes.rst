@@ -28,9 +28,11 @@ Turn-off of the bootstrapped switch
 The first switch took 5 ns to turn off, because the boost capacitor stayed connected to the switch gate
 through its PMOS while the discharge path pulled the gate down. A weak PMOS from the pumped node now lifts
 the gate of that PMOS at the hold edge, which gives 0.86 ns at tt, 1.13 ns at ss_cold and 1.47 ns at
-ss_hot. The sequencer starts the first comparison two delay cells after the switch clock falls
-(1.08 ns at tt). At the slow corners the two are close, and a fast-ramp run that would show a first
-decision taken before the switch opens is still open.
+ss_hot. The first cut started the first comparison two delay cells after the switch clock fell
+(1.08 ns at tt), which is earlier than the switch turns off at both slow corners. Each switch now has an
+hv sense device on its gate, and the two share one open-drain sense net into the hold detector, whose
+output held starts the first comparison once both gates are off. The fast-ramp run that shows the first
+decision taken on the held sample at ss_cold and ss_hot is not made yet.
 
 Settling of the MSB half
 ------------------------
@@ -43,10 +45,46 @@ the budget stays open.
 Raw offset of the comparator
 ----------------------------
 
-Nine mismatch samples at tt give a raw offset sigma of about 6.8 mV at code 16, against a budget of
-4 mV, although the input pair alone accounts for 3.25 mV. The small latch devices driven by the
-integration nodes and the precharge devices are the likely cause. The trimmed offset still meets the
-specification in the samples run so far, and the budget stays open.
+Forty mismatch seeds at tt gave a raw offset sigma of 7.1 mV at code 16 in the first cut, against a
+budget of 4 mV. Shifting the threshold, mobility and length of each device one at a time and summing
+the kit's draws predicted every seed within about 0.3 mV, and gave these shares:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - First cut (mV)
+     - Now (mV)
+   * - latch reset pair on the integration nodes (MRP, MRN)
+     - 3.41
+     - 0.98
+   * - latch PMOS pair (MLP, MLN)
+     - 2.96
+     - 0.50
+   * - input pair (MINP, MINN)
+     - 2.66
+     - 2.66
+   * - precharge devices
+     - 0.1
+     - 0.1
+
+The reset pair went from 0.5 um to 2.4 um wide, so the latch releases at an integrator gain of about 8
+instead of 5, and the latch PMOS went from 1.0/0.13 um to 4.2/0.18 um, because half of its share was the
+kit's length mismatch. The input pair alone gives 3.76 mV once its length mismatch is counted, which
+leaves 1.4 mV of the budget for every other device. Forty seeds now give 4.29 mV (3.03 mV over the
+bench's eight samples), so the budget is still missed. The decision time at level 3 rose from 0.99 to
+1.18 ns at ss_hot, and each further 0.1 mV would cost about 100 ps. The comparator now draws 675 fC a
+decision from the supply at level 1 (387 fC before), and its booster rail vddc droops 81 mV during a
+decision against 21 mV before.
+
+Operating point of the trim deck
+--------------------------------
+
+At ss_cold and ss_hot seven of the eight trim samples failed with unresolved comparisons and NaN node
+voltages. The trim capacitors behind open switches float at DC, so the operating point never converged
+directly and ngspice fell back to a transient start, which sometimes diverged. The trim deck now shunts
+every node with 10 Gohm, as the adc deck does with 1 Tohm. Every operating point then converges, and the
+typical figures did not change.
 
 First conversion after power-up
 -------------------------------
@@ -65,27 +103,32 @@ The stress bench at ff_cold (1.32 V, level 5) measured 1.528 V between the outpu
 the smallest DAC driver and the sinker rail vssb, against the 1.5 V limit. The DAC booster rail peaks at
 1.399 V and the sinker rail at -0.080 V, so the static span is already 12% of VDD, and the edge of the
 S-inverter output overshoots the rails. The first bench wired the standard-cell drivers of the bench
-with their pins swapped, which left the banks unfired and showed a false 1.36 V. The row stays open.
+with their pins swapped, which left the banks unfired and showed a false 1.36 V. The fix is in the note
+on the overshoot of the DAC S-inverters below.
 
 Level loop on transistors
 -------------------------
 
-In the clean CI run the level loop on transistors stepped the wrong way. At tt every conversion ended
-about 30 ns into the 70 ns window, yet the level went 3, 4, 3, 4, 5, 4, 3 (settle_conv 26). At ss_hot the
-conversions were late and the loop fell to levels 1 and 2, so ten bits were missed and the DC error was
-469 LSB. The register-transfer logic steps correctly in the Icarus bench and in a 1.2 us transistor run
-at tt, where a late first conversion stepped the level up at the fourth conversion and down at the
-eighth. The cause is not found yet. The next run saves deoc, its sampled copy, the flag and the count of
-the level loop at every corner, and the synthesised netlist gets a gate-level run of its own.
+In the first clean CI run the level loop on transistors stepped the wrong way. At tt every conversion
+ended about 30 ns into the 70 ns window, yet the level went 3, 4, 3, 4, 5, 4, 3 (settle_conv 26), and at
+ss_hot the loop fell to levels 1 and 2 while conversions were late. Two causes were found. The simulator
+upset the deoc register (see the note on the flip-flop upset), and the loop counted one conversion of the
+old level in each new block, because deoc reached the flag one edge after it was registered. The loop now
+updates its block state and level on a copy of ck_sam three delay cells late, from registered signals
+only, and holds a pair of levels after two reversals between them. In a typical transistor run to
+1,759 ns with these fixes the level stepped 3, 2, 1 with every conversion in time, as it should.
 
 Timestep failures at reltol 1e-3
 --------------------------------
 
 The adc runs at ss_cold and ff_cold stopped with "timestep too small" near the node ck_sam, about
-24 to 30 ns into a conversion window, and so did a tt run with twice the DAC bank slices. The deck relaxes
-reltol to 1e-3 because 1e-4 doubles the CPU time of a run (about 71 s a conversion at 1e-3). Going back
-to 1e-4 or finding the node that stalls the step is the next attempt, with the CPU budget of 55 s a
-conversion at the slow corner still unmet either way.
+24 to 30 ns into a conversion window, and so did a tt run with twice the DAC bank slices. With the step
+limited to 0.1 ns, 1,250 ns copies of the first-cut deck at ss_cold and ff_cold ran through. The whole
+converter with the replica and the hold detector then stopped at tt with "timestep too small" near node
+vref, 29 ns into conversion 13 (code 1022, level 1) after eight decisions, as a run of the first cut at
+reltol 1e-4 had done in the same conversion. The run averaged 7.4 Newton iterations a time point, against
+3.1 in a short run of its first three conversions. A 1 nF decoupling capacitor on vref made no difference
+in that short run. The cause is not found yet.
 
 Flip-flop upset at reltol 1e-3
 ------------------------------

@@ -174,9 +174,9 @@ def test_flatness_over_temperature():
     results = sweep([(70, 72), (66, 68), (62, 64), (60, 62), (56, 58)])
     results[("ss_hot", 4)] = run(60, 65, 10)
     found = statuses(results)
-    assert found[("T(4) + Td from -40 C to 105 C", "ss_cold, ss_hot")] is False
+    assert found[("larger change of T(4) + Td from -40 C to 105 C", "ss_cold, ss_hot")] is False
     results[("ss_hot", 4)] = run(61.5, 63.5, 10)
-    assert statuses(results)[("T(4) + Td from -40 C to 105 C", "ss_cold, ss_hot")] is True
+    assert statuses(results)[("larger change of T(4) + Td from -40 C to 105 C", "ss_cold, ss_hot")] is True
 
 
 def test_missing_run_is_not_measured():
@@ -233,3 +233,24 @@ def test_scratch_configuration_needs_the_adc_cells(tmp_path):
     source.write_text(open(os.path.join(CASES, "timing_source.toml")).read().replace('name = "adc"', 'name = "dc"'))
     with pytest.raises(WaveError, match="no adc bench"):
         timing.configuration("timing_lane", source)
+
+
+def test_two_conversions_needed():
+    print("figures from one timed conversion")
+    wave = {timing.RENAMED.get(name, name): values for name, values in synthetic().items()}
+    found = timing.conversion_timing(wave, VDD, timing.ENABLE_TIME)
+    assert len(found) == 2
+    with pytest.raises(WaveError, match="not 2"):
+        timing.figures(found[:1], [0])
+
+
+def test_saved_vectors_reach_the_deck():
+    print("adding register vectors to the deck's save and wrdata lines")
+    body = open(timing.DECK).read()
+    added = timing.save_also(body, ["v(xcontrol.enabled)", "v(ck_sam)"])
+    for line in added.splitlines():
+        if line.startswith(("save ", "wrdata ")):
+            assert line.endswith(" v(xcontrol.enabled)")
+            assert line.count("v(ck_sam)") == 1
+    with pytest.raises(WaveError, match="not one"):
+        timing.save_also(body + "\nsave v(en)\n", ["v(xcontrol.enabled)"])

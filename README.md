@@ -22,12 +22,20 @@ drivers, so slow silicon gets a wider supply span and fast silicon rests unboost
 
 ## Status
 
-This is the first cut. Every block is drawn as a schematic and the whole converter is simulated with
-every analog block and the sequencer as transistors. It converts at typical within 1.42 LSB, but the
-level loop on transistors does not yet lock as intended, and the runs at ss_cold and ff_cold stop in
-ngspice. No block is laid out yet, and the real-number model, the trim procedure on the model, the
-logic's place and route and three of the four planted faults are not built yet.
-Open items are listed in `signoff/pending`, which CI prints.
+Every block is drawn as a schematic, and the whole converter is simulated with every analog block and
+the sequencer as transistors. The sequencer starts each conversion when a hold detector sees both
+sampling switches off, and times each DAC step on a replica driver stage on the DAC bank rails. The
+level loop updates its level before the next sampling edge and holds a pair of levels once it has
+reversed twice between them, and its self-checking logic bench passes. The adc bench runs at reltol 1e-3
+with the step limited to 0.1 ns, and a register check fails any run in which a flip-flop output moves
+away from its clock edge.
+
+What does not work yet: the timing sweep with the level held (see the timing notes) puts the slow
+corners close to their window, but T(1)/T(5) is only 1.11 at ss_cold and 1.08 at ss_hot against 1.2,
+and T(3) + Td at ss_hot falls 0.6 ns short of the 71 ns that the loop needs to stay above level 3. The typical adc run stops with ngspice's "timestep too small" in conversion 13. The booster
+and sinker are drawn and pass DRC and LVS, while the comparator and delay line are not drawn yet. The
+real-number model, the trim procedure on it, the logic's place and route, the datasheet and three of
+the four planted faults are not built. Every open item is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
@@ -77,21 +85,24 @@ C_par is 26.6 to 26.7 fF at every corner against a unit u of 13.8 to 16.7 fF, wh
 ## Running it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice 45, Yosys with
-read_slang, Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool.
-Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
-failing item is on the pending list.
+read_slang, Icarus Verilog, KLayout's Python module under `$PYTHON_EXE`, Python 3 with numpy and pytest,
+and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
-Build the netlists and the logic, then run the whole converter at typical, which prints the code,
-level and number of decisions of each of the 32 conversions and the bench's figures:
+Build the netlists, the logic and the drawn cells, then run the whole converter at typical, which prints
+the code, level and number of decisions of each of the 32 conversions and the bench's figures:
 
+    make all layout
     make adc
 
-Run the tests, as CI does:
+Run the tests and both sign-off configurations, as CI does:
 
     bash .ci/run
 
-`make test` runs the unit tests alone, and `make bench BENCH=comparator CORNER=ss_cold` runs one bench at
-one corner.
+`make test` runs the unit tests alone, `make bench BENCH=comparator CORNER=ss_cold` runs one bench at
+one corner, and `make timing` runs the conversion-timing sweep with the level held, outside CI.
+`$PYTHON_EXE scripts/check_rules.py build/layout/booster.gds` measures the LU.b and wide-metal spacing
+rules on a drawn cell.
 
 ## Layout of the project
 
@@ -99,12 +110,14 @@ one corner.
 |---|---|
 | design/xschem | leaf cells as xschem schematics and symbols |
 | design/spice | the levels above the leaf cells, and the macro `bresar` |
-| design/rtl | the sequencer and level loop in SystemVerilog |
+| design/rtl | the sequencer and the level loop in SystemVerilog |
+| layout | the script that draws the core cells with the kit's PCells |
 | benches | ngspice decks and the commands that run and measure them |
 | measure | the measurements that the benches print as figures |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | datasheet notes, the design review and design notes |
-| tests | unit tests, with recorded inputs in tests/cases |
+| scripts | synthesis, netlist conversion, the own rule checks and the layout picture |
+| signoff | the sign-off configurations, the locked limits and the pending list |
+| doc | design review, design notes, timing notes and figures |
+| tests | unit tests, with recorded and written inputs in tests/cases |
 
 ## Ports
 
