@@ -128,7 +128,29 @@ converter with the replica and the hold detector then stopped at tt with "timest
 vref, 29 ns into conversion 13 (code 1022, level 1) after eight decisions, as a run of the first cut at
 reltol 1e-4 had done in the same conversion. The run averaged 7.4 Newton iterations a time point, against
 3.1 in a short run of its first three conversions. A 1 nF decoupling capacitor on vref made no difference
-in that short run. The cause is not found yet.
+in that short run. The same deck ran past the failure to 1,850 ns at reltol 1e-4 (3,617 CPU seconds), and
+also at reltol 1e-3 with the replica's L-inverter fed from a separate ideal 1.0 V source, so the
+replica's pull on vref in that conversion is the likely trigger. The fix is not built yet.
+
+Replica settle stage and hold detector
+--------------------------------------
+
+The replica is a slow copy of the bit-9 driver: an S-inverter on the DAC bank rails, a two-high
+L-inverter stack from vref, three c0 units and two inverters on vdd that make settle_done. Each added
+unit lengthens the rising edge by about 0.52 ns at ss_cold and level 1. A stage fed from the bank rails
+followed the level better (1.37 times from level 1 to 5) but sped up 3.4 times from ss_cold to ff_cold
+against 2.5 times for bit 9, which left bit 9 2.2 LSB off at ff_cold, so the timed stage is fed from
+vref and only its gate drive comes from the bank rails. Bit 9 then reaches a quarter LSB before the next
+decision at every corner and level. The decision cycle is 3.9 ns at tt and 6.3 ns at ss_cold in a short
+converter run, of which 70% runs on the comparator and the replica against the 80% planned. The rest is
+the sequencer's gates: 0.70 ns on the falling edge of ready through the NOR2 that drives ten loads and
+the buffer, and 0.47 ns through the OR4 and NOR2B to cmp_clk.
+
+The hold detector sees an hv sense device on each switch gate through one shared open-drain net with a
+weak pull-up. held rises 0.24 to 0.67 ns after the later switch is off (1.70 ns after track falls at
+ss_cold, 2.15 ns at ss_hot) and falls 0.12 to 0.31 ns after track rises. The static trip of the sense
+path is about 1.0 V, above the 0.7 V hv threshold, so held is late enough only because the pull-up is
+slow. The sense device raises the worst on-resistance at ss_hot from 412.6 to 423.4 ohm.
 
 Flip-flop upset at reltol 1e-3
 ------------------------------
