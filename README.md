@@ -30,57 +30,65 @@ reversed twice between them, and its self-checking logic bench passes. The adc b
 with the step limited to 0.1 ns, and a register check fails any run in which a flip-flop output moves
 away from its clock edge.
 
-What does not work yet: the timing sweep with the level held (see the timing notes) puts the slow
-corners close to their window, but T(1)/T(5) is only 1.11 at ss_cold and 1.08 at ss_hot against 1.2,
-and T(3) + Td at ss_hot falls 0.6 ns short of the 71 ns that the loop needs to stay above level 3. The typical adc run stops with ngspice's "timestep too small" in conversion 13. The booster
-and sinker are drawn and pass DRC and LVS, while the comparator and delay line are not drawn yet. The
-real-number model, the trim procedure on it, the logic's place and route, the datasheet and three of
-the four planted faults are not built. Every open item is listed in `signoff/pending`, which CI prints.
+In the clean CI run every corner converted all 32 conversions with every bit in time, DC errors of
+0.83 to 1.25 LSB, and the loop settled by conversion 9: typical and fast rest at level 1, and both slow
+corners dither between levels 4 and 5, so the level gap is 3 at each temperature end.
+
+What does not work yet: the timing sweep with the level held (see the timing notes) shows T(1)/T(5) of
+only 1.11 at ss_cold and 1.08 at ss_hot against 1.2, and T(3) + Td at ss_hot 0.6 ns short of 71 ns. Each
+adc corner costs about an hour of CPU, twice its budget. The booster and sinker are drawn and pass DRC
+and LVS, while the comparator and delay line are not drawn yet. The real-number model, the trim
+procedure on it, the logic's place and route, the datasheet and three of the four planted faults are not
+built. Every open item is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
-The table is the spec/table.md that `signoff run signoff/bresar.toml` wrote when `.ci/run` ran on a clean clone on 2026-12-23, before the pending list was brought up to date with it. Every figure comes from the schematic, because no block is extracted yet. Empty cells are rows that were not measured, because a run stopped or the bench is not built yet.
+The first table is the spec/table.md that `signoff run signoff/bresar.toml` wrote when `.ci/run` ran on a clean clone of commit 0e66dfb on 2026-12-24, before the pending list was brought up to date with it, and the second is that of `signoff run signoff/core.toml` in the same run. Figures come from the schematic, except those of the booster and sinker, which are extracted from their drawn layouts. Empty cells are rows that were not measured, because a run stopped or the bench is not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole converter on transistors, typical corner: worst DC code error over conversions 21 to 32, offset removed | at most 2 | 1.4167 | LSB | tt | 1.4167 | 1.4167 | met on the schematic |
-| after lock (conversions 21 to 32), DC codes within 2 LSB of ideal excluding offset (transistors, extracted core) | at most 2 |  | LSB |  |  |  | not measured |
-| after lock (conversions 21 to 32), bits not resolved before the next sample (transistors, extracted core) | at most 0 |  | bits |  |  |  | not measured |
-| conversion from wake-up after which the level is a two-level dither or level 1 with every conversion in time, held through conversion 32 (transistors) | at most 20 |  | conversions |  |  |  | not measured |
-| lowest level used over conversions 21 to 32, slow corner, 1.08 V, -40 C | no limit |  |  |  |  |  | not measured (stretch) |
-| lowest level used over conversions 21 to 32, slow corner, 1.08 V, 105 C | no limit | 1 |  | ss_hot | 1 | 1 | measured on the schematic (stretch) |
-| highest level used over conversions 21 to 32, fast corner, 1.32 V, -40 C | no limit |  |  |  |  |  | not measured (stretch) |
+| whole converter on transistors, typical corner: worst DC code error over conversions 21 to 32, offset removed | at most 2 | 1.0833 | LSB | tt | 1.0833 | 1.0833 | met on the schematic |
+| after lock (conversions 21 to 32), DC codes within 2 LSB of ideal excluding offset (transistors, extracted core) | at most 2 | 1.25 | LSB | ff_hot | 0.83333 | 1.25 | met on the schematic |
+| after lock (conversions 21 to 32), bits not resolved before the next sample (transistors, extracted core) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| conversion from wake-up after which the level is a two-level dither or level 1 with every conversion in time, held through conversion 32 (transistors) | at most 20 | 9 | conversions | tt | 5 | 9 | met on the schematic |
+| lowest level used over conversions 21 to 32, slow corner, 1.08 V, -40 C | no limit | 4 |  | ss_cold | 4 | 4 | measured on the schematic (stretch) |
+| lowest level used over conversions 21 to 32, slow corner, 1.08 V, 105 C | no limit | 4 |  | ss_hot | 4 | 4 | measured on the schematic (stretch) |
+| highest level used over conversions 21 to 32, fast corner, 1.32 V, -40 C | no limit | 1 |  | ff_cold | 1 | 1 | measured on the schematic (stretch) |
 | highest level used over conversions 21 to 32, fast corner, 1.32 V, 105 C | no limit | 1 |  | ff_hot | 1 | 1 | measured on the schematic (stretch) |
-| decision time with 1 mV input at level 3, the lowest level the level-gap goals leave to the slow corner (extracted) | at most 2 | 0.98947 | ns | ss_hot | 0.93899 | 0.98947 | met on the schematic |
-| offset magnitude with the code trimmed at 1.2 V and 27 C, worse of levels 1 and 5, every corner and mismatch sample (transistors) | at most 3 |  | LSB |  |  |  | not measured |
-| offset shift from the middle trim code to each end code at level 1, the smaller of the two | at least 30 | 31.738 | mV | ss_cold | 31.738 | 61.645 | met on the schematic |
-| average supply current, reference excluded, over conversions 21 to 32 (transistors) | at most 350 | 190.4 | uA | tt | 190.4 | 190.4 | met on the schematic |
+| decision time with 1 mV input at level 3, the lowest level the level-gap goals leave to the slow corner (extracted) | at most 2 | 1.2018 | ns | ss_hot | 1.1792 | 1.2018 | met on the schematic |
+| offset magnitude with the code trimmed at 1.2 V and 27 C, worse of levels 1 and 5, every corner and mismatch sample (transistors) | at most 3 | 2.2344 | LSB | ff_hot sample 7 | 0.10938 | 2.2344 | met on the schematic |
+| offset shift from the middle trim code to each end code at level 1, the smaller of the two | at least 30 | 37.414 | mV | ss_cold | 37.414 | 67.749 | met on the schematic |
+| average supply current, reference excluded, over conversions 21 to 32 (transistors) | at most 350 | 135.68 | uA | tt | 135.68 | 135.68 | met on the schematic |
 | near-Nyquist SNDR of the model, with comparator noise estimated from .noise, worst corner | at least 56 |  | dB |  |  |  | not measured |
 | stretch: near-Nyquist SNDR of the model, worst corner | at least 58 |  | dB |  |  |  | not measured (stretch) |
 | largest difference between model and transistor codes over the 16 DC levels of conversions 17 to 32 | at most 1 |  | LSB |  |  |  | not measured |
-| largest voltage between any two terminals of an sg13_lv device, top code, 1.32 V supply | at most 1.5 | 1.5552 | V | ss_cold vdd=1.32 | 1.5121 | 1.5552 | missed on the schematic |
+| largest voltage between any two terminals of an sg13_lv device, top code, 1.32 V supply | at most 1.5 | 1.4481 | V | ss_cold vdd=1.32 | 1.4301 | 1.4481 | met on the schematic |
 | failed checks of the self-checking bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | outputs still unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | violations left after detailed routing | at most 0 |  | violations |  |  |  | not measured |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst on-resistance of the sampling switch over 0 to 1.0 V input (tracking tau under 3.9 ns on the top plate) | at most 450 | 412.57 | ohm | ss_hot | 126.24 | 412.57 | met on the schematic |
-| largest voltage between two terminals of an sg13_hv device of the sampling switch, full-scale input | at most 3.3 | 2.9118 | V | ff_cold | 2.5038 | 2.9118 | met on the schematic |
-| gain error at 15/16 of full scale from the top-plate parasitic against the unit, (15/16)(C_par - u)/u | at least -1, at most 1 | 0.87405 | LSB | ff_hot | 0.56188 | 0.87405 | met on the schematic |
+| worst on-resistance of the sampling switch over 0 to 1.0 V input (tracking tau under 3.9 ns on the top plate) | at most 450 | 423.21 | ohm | ss_hot | 128.21 | 423.21 | met on the schematic |
+| largest voltage between two terminals of an sg13_hv device of the sampling switch, full-scale input | at most 3.3 | 2.8905 | V | ff_cold | 2.4886 | 2.8905 | met on the schematic |
+| gain error at 15/16 of full scale from the top-plate parasitic against the unit, (15/16)(C_par - u)/u | at least -1, at most 1 | 0.87405 | LSB | ff_hot | 0.56189 | 0.87405 | met on the schematic |
 
-Figures of the same run that have no row of their own:
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| decision time with 1 mV input about the trip point at level 3, the lowest level that the level-gap rows leave to the slow corner, comparator and its banks extracted | at most 2 | 1.1998 | ns | ss_hot | 1.1773 | 1.1998 | met on the schematic |
+| delay of the end-of-conversion delay line, eoc rising to deoc rising (Td), schematic or extracted | no limit | 6.0255 | ns | tt | 3.609 | 11.494 | measured on the schematic (stretch) |
 
-| Figure | tt | ss_hot | ff_hot |
-|---|---|---|---|
-| CPU time of the adc run per conversion (s) | 71 | 77 | 72 |
-| Levels used over conversions 21 to 32 | 3 to 5 | 1 to 2 | 1 |
-| settle_conv | 26 | 14 | 18 |
-| DC error over conversions 21 to 32 (LSB) | 1.42 | 469 | 1.42 |
-| Supply current over conversions 21 to 32 (uA) | 190 | 93 | 140 |
+Figures of the adc bench in the same run:
 
-The adc runs at ss_cold and ff_cold stopped with ngspice's "timestep too small". The top-plate parasitic
-C_par is 26.6 to 26.7 fF at every corner against a unit u of 13.8 to 16.7 fF, which gives a gain error of
-0.56 to 0.87 LSB at 15/16 of full scale (cdac bench, run one corner at a time with `signoff sim`).
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| CPU time of the adc run (s) | 3.49e+03 | 3.57e+03 | 3.27e+03 | 3.63e+03 | 3.49e+03 |
+| DC error over conversions 21 to 32 (LSB) | 1.08 | 1.08 | 0.833 | 1.08 | 1.25 |
+| bits missed over conversions 21 to 32 | 0 | 0 | 0 | 0 | 0 |
+| settle_conv | 9 | 5 | 5 | 9 | 9 |
+| lowest level, conversions 21 to 32 | 1 | 4 | 4 | 1 | 1 |
+| highest level, conversions 21 to 32 | 1 | 5 | 5 | 1 | 1 |
+| supply current, conversions 21 to 32 (uA) | 136 | 207 | 211 | 160 | 177 |
+| outcome | completed | completed | completed | completed | completed |
 
 ## Running it
 
