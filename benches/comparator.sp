@@ -41,7 +41,7 @@ xloadn loadn outn vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save clk outp outn vdd
+save clk outp outn vdd xdut.vddc xdut.vssc
 
 foreach level 3 1 2 4 5
   let b0 = $level gt 1
@@ -83,6 +83,14 @@ foreach level 3 1 2 4 5
   let dec_pos = 2.3n
   meas tran dec_pos trig v(clk) val=$&vhalf rise=1 targ v(outp) val=$&vhalf rise=1
   set tpos = "$&dec_pos"
+  * average span of the banked rails over the second half of a fast decision
+  meas tran tclk when v(clk)=$&vhalf rise=1
+  let span_from = tclk + 0.5n
+  let span_to = tclk + 0.9n
+  let span = v(xdut.vddc) - v(xdut.vssc)
+  meas tran span_avg avg span from=$&span_from to=$&span_to
+  set spannow = "$&span_avg"
+  set halfsupply = "$&vhalf"
   destroy all
   let vn = $tripv - 1m
   alterparam vid = $&vn
@@ -94,20 +102,25 @@ foreach level 3 1 2 4 5
   let decision = 1e9 * max(dec_neg, $tpos)
   if $level eq 1
     set level1 = "$&decision"
+    set span1 = "$spannow"
   end
   if $level eq 2
     set level2 = "$&decision"
+    set span2 = "$spannow"
   end
   if $level eq 3
     set level3 = "$&decision"
+    set span3 = "$spannow"
     let trip_mv = 1e3 * $tripv
     echo "trip_l3_mv = $&trip_mv"
   end
   if $level eq 4
     set level4 = "$&decision"
+    set span4 = "$spannow"
   end
   if $level eq 5
     set level5 = "$&decision"
+    set span5 = "$spannow"
   end
   destroy all
 end
@@ -118,5 +131,11 @@ echo "decision_l3_ns = $level3"
 echo "decision_l4_ns = $level4"
 echo "decision_l5_ns = $level5"
 echo "decision_ns = $level3"
+* Level 1 over level 5: the share of the loop's speed-up that the comparator banks give
+let boost = $level1 / $level5
+echo "boost_ratio = $&boost"
+* Widening of the comparator's span from level 1 to level 5, in % of vdd
+let widening = 50 * ($span5 - $span1) / $halfsupply
+echo "span_widening_pct = $&widening"
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Icarus bench of sar_control"""
+"""Icarus bench of sar_control around the bresar model"""
 
 import os
 import re
@@ -9,8 +9,13 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = [ROOT / "design" / "rtl" / name for name in ("level_loop.sv", "sar_control.sv")]
+sys.path.insert(0, str(ROOT))
+
+from measure import model  # noqa: E402
+
 TESTBENCH = ROOT / "benches" / "logic_tb.sv"
+PARAMETERS = ROOT / "tests" / "cases" / "logic_params.txt"
+SEED = 1
 FIGURES = ("failures", "unknown_outputs")
 DONE_MARKER = "logic_tb done"
 
@@ -52,14 +57,17 @@ def run(command, workdir, log_path):
 
 
 def main():
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
     workdir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
     workdir.mkdir(parents=True, exist_ok=True)
 
     try:
-        # Compile the design, the testbench and the kit's cell models
+        # Read the bench's own parameter set
+        print(f"reading {PARAMETERS.relative_to(ROOT)}", flush=True)
+        arguments = model.plusargs(model.read_params(PARAMETERS), SEED)
+
+        # Compile the model, the testbench and the kit's cell models
         print(f"compiling in {workdir}", flush=True)
-        sources = [*RTL, TESTBENCH, kit / "sg13g2_stdcell.v", kit / "sg13g2_udp.v"]
+        sources = [*model.SOURCES, TESTBENCH, *model.kit_sources()]
         for source in sources:
             if not source.is_file():
                 raise BenchError(f"missing source {source}")
@@ -68,9 +76,9 @@ def main():
 
         # Simulate and keep the output
         print("simulating", flush=True)
-        output = run(["vvp", "-n", "logic_tb.vvp"], workdir, workdir / "logic_tb.log")
+        output = run(["vvp", "-n", "logic_tb.vvp", *arguments], workdir, workdir / "logic_tb.log")
         figures = parse_log(output)
-    except (BenchError, OSError) as error:
+    except (BenchError, model.ModelError, OSError) as error:
         print(f"logic bench error: {error}", file=sys.stderr)
         return 1
 

@@ -1,45 +1,69 @@
-// sar_control self-checking testbench
+// Self-checking testbench of sar_control around the bresar model
 
 `timescale 1ns/1ps
 
 module logic_tb;
 
-  import sar_timing::*;
+  import model_support::*;
 
   localparam real HIGH_TIME = 30.0;
   localparam real LOW_TIME = 70.0;
-  localparam real CELL_DELAY = 0.5;
   localparam real TOLERANCE = 0.05;
   localparam integer UPDATE_CELLS = 3;
-  localparam real UPDATE_DELAY = UPDATE_CELLS * CELL_DELAY;
+  localparam real UPDATE_DELAY = UPDATE_CELLS * DELAY_CELL_NS;
   localparam integer MAX_CONVERSIONS = 256;
+  localparam real DEOC_MARGIN = 2.0;
 
   logic       ck_sam = 1'b1;
   logic       en = 1'bx;
-  logic       cmp_p = 1'b0;
-  logic       cmp_n = 1'b0;
-  logic       deoc;
-  logic       held = 1'b0;
-  logic       settle_done = 1'b0;
-  wire        cmp_clk;
-  wire        settle_go;
-  wire        track;
-  wire        dac_fire;
-  wire  [9:1] cmd_p_hi;
-  wire  [9:1] cmd_p_lo;
-  wire  [9:1] cmd_n_hi;
-  wire  [9:1] cmd_n_lo;
+  logic [4:0] trim;
+  real        vinp = 0.5;
+  real        vinn = 0.5;
   wire  [9:0] dout;
   wire        eoc;
   wire        late;
   wire  [3:0] level;
 
-  sar_control dut (
-    .ck_sam(ck_sam), .en(en), .cmp_p(cmp_p), .cmp_n(cmp_n), .deoc(deoc),
-    .held(held), .settle_done(settle_done), .cmp_clk(cmp_clk), .settle_go(settle_go), .track(track), .dac_fire(dac_fire),
-    .cmd_p_hi(cmd_p_hi), .cmd_p_lo(cmd_p_lo), .cmd_n_hi(cmd_n_hi), .cmd_n_lo(cmd_n_lo),
-    .dout(dout), .eoc(eoc), .late(late), .level(level)
-  );
+  bresar_model dut (.vinp(vinp), .vinn(vinn), .ck_sam(ck_sam), .en(en), .trim(trim),
+                    .dout(dout), .eoc(eoc), .late(late), .level(level));
+
+  // Nets between the sequencer and the analog blocks
+  wire       cmp_p = dut.cmp_p;
+  wire       cmp_n = dut.cmp_n;
+  wire       deoc = dut.deoc;
+  wire       cmp_clk = dut.cmp_clk;
+  wire       track = dut.track;
+  wire       dac_fire = dut.dac_fire;
+  wire [9:1] cmd_p_hi = dut.cmd_p_hi;
+  wire [9:1] cmd_p_lo = dut.cmd_p_lo;
+  wire [9:1] cmd_n_hi = dut.cmd_n_hi;
+  wire [9:1] cmd_n_lo = dut.cmd_n_lo;
+
+  // Parameters of the model that the checks use
+  real hold;
+  real vref;
+  real offset;
+  real lsb;
+  real settle_ns [1:5];
+  real tdec_ns [1:5];
+  real tregen_ns [1:5];
+
+  initial begin
+    real c_total;
+    trim = 5'(parameter_int("trim_code"));
+    hold = parameter_real("hold_ns");
+    vref = parameter_real("vref_v");
+    offset = 1e-3 * (parameter_real("offset16_mv")
+                     + (parameter_int("trim_code") - 16) * parameter_real("trim_step_mv"));
+    c_total = parameter_real("c_par_ff");
+    for (int k = 1; k <= 9; k++) c_total = c_total + parameter_real($sformatf("c_bit%0d_ff", k));
+    lsb = vref * parameter_real("c_bit1_ff") / c_total;
+    for (int n = 1; n <= 5; n++) begin
+      settle_ns[n] = level_parameter("settle", n, "ns");
+      tdec_ns[n] = level_parameter("tdec", n, "ns");
+      tregen_ns[n] = level_parameter("tregen", n, "ns");
+    end
+  end
 
   integer failures = 0;
   integer unknown_outputs = 0;
@@ -55,26 +79,7 @@ module logic_tb;
     if (condition !== 1'b1) fail(message);
   endtask
 
-  // Annotate the delay cells, which the kit models with zero delay
-  logic sdf_written = 1'b0;
-
-  initial begin : write_sdf
-    integer file;
-    file = $fopen("delay_cell.sdf", "w");
-    $fdisplay(file, "(DELAYFILE (SDFVERSION \"3.0\") (TIMESCALE 1ns)");
-    $fdisplay(file, " (CELL (CELLTYPE \"sg13g2_dlygate4sd3_1\") (INSTANCE)");
-    $fdisplay(file, "  (DELAY (ABSOLUTE (IOPATH A X (%0.3f) (%0.3f))))))", CELL_DELAY, CELL_DELAY);
-    $fclose(file);
-    sdf_written = 1'b1;
-  end
-
   genvar i;
-  for (i = 0; i < RESET_CELLS; i = i + 1) begin : reset_sdf
-    initial begin wait (sdf_written); $sdf_annotate("delay_cell.sdf", dut.reset_delay.stage[i].delay); end
-  end
-  for (i = 0; i < UPDATE_CELLS; i = i + 1) begin : update_sdf
-    initial begin wait (sdf_written); $sdf_annotate("delay_cell.sdf", dut.update_delay.stage[i].delay); end
-  end
 
   // Sampling clock, 30 ns high and 70 ns low
   realtime last_rise = -1.0;
@@ -90,65 +95,42 @@ module logic_tb;
 
   always @(negedge en) reset_time = $realtime;
 
-  // Comparator model with a known decision time
-  real    vin = 512.5;
-  real    decision_time = 0.9;
-  logic   fixed_decision_time = 1'b0;
-  real    reset_delay = 0.1;
-  integer clock_rises = 0;
-  integer decision_due = 0;
+  // Input in LSB of the model's DAC, 512 at zero differential input, put
+  // on the pins with the comparator offset added. The bench's parameter set
+  // has binary bit capacitances, so the ideal code is the input's whole part.
+  real vin = 512.5;
 
-  function automatic real residue();
-    real value;
-    value = vin - 512.0;
-    for (int k = 1; k <= 9; k++)
-      value = value + (2.0 ** (k - 2)) * (int'(cmd_p_hi[k]) + int'(cmd_p_lo[k]) - int'(cmd_n_hi[k]) - int'(cmd_n_lo[k]));
-    return value;
-  endfunction
-
-  always @(posedge cmp_clk) begin
-    clock_rises = clock_rises + 1;
-    decision_due <= #(decision_time) clock_rises;
+  always @(vin) begin
+    vinp = 0.5 + 0.5 * ((vin - 512.0) * lsb + offset);
+    vinn = 0.5 - 0.5 * ((vin - 512.0) * lsb + offset);
   end
 
-  always @(decision_due)
-    if (cmp_clk === 1'b1 && decision_due == clock_rises) begin
-      if (residue() > 0.0) cmp_p = 1'b1;
-      else cmp_n = 1'b1;
+  function automatic integer ideal_code(input real value);
+    return value < 0.0 ? 0 : value >= 1024.0 ? 1023 : $rtoi(value);
+  endfunction
+
+  // Comparator speed, from the parameter file or set by a case
+  task automatic set_comparator(input real decision, input real regeneration);
+    for (int n = 1; n <= 5; n++) begin
+      dut.comparator_core.tdec[n] = decision < 0.0 ? tdec_ns[n] : decision;
+      dut.comparator_core.tregen[n] = regeneration < 0.0 ? tregen_ns[n] : regeneration;
     end
+  endtask
 
-  always @(negedge cmp_clk) begin
-    cmp_p <= #(reset_delay) 1'b0;
-    cmp_n <= #(reset_delay) 1'b0;
-  end
-
-  // Sampling switch gates, off a fixed time after track falls
-  localparam real HELD_DELAY = 1.5;
-
-  always @(track)
-    if (track) held = 1'b0;
-    else held <= #(HELD_DELAY) 1'b1;
-
-  // Replica settle stage, faster at the upper levels
-  function automatic real settle_delay();
-    return level[3] ? 1.0 : level[2] ? 1.2 : level[1] ? 1.4 : level[0] ? 1.6 : 1.8;
+  // Bounds of the conversion time at a level, from the model's equations:
+  // ten decisions between 2 V and 1 uV of input and nine settle cycles
+  function automatic real conversion_time(input integer number, input logic longest);
+    real decision;
+    real floor;
+    decision = dut.comparator_core.tdec[number];
+    floor = decision - dut.comparator_core.tregen[number] * $ln(2000.0);
+    if (longest) decision = decision + dut.comparator_core.tregen[number] * $ln(1000.0);
+    else decision = floor < DECISION_FLOOR_NS ? DECISION_FLOOR_NS : floor;
+    return hold + 10.0 * decision + 9.0 * (2.0 * settle_ns[number] + COMPARATOR_RESET_NS);
   endfunction
 
-  real settle_now;
-
-  always @(settle_go) begin
-    settle_now = settle_delay();
-    settle_done <= #(settle_now) settle_go;
-  end
-
-  // Delay line model, or a forced deoc for the edge-race case
-  localparam real LINE_DELAY = 6.0;
-  logic line_out = 1'b0;
+  // Forced deoc for the edge-race case
   logic deoc_forced = 1'b0;
-  logic force_deoc = 1'b0;
-
-  always @(eoc) line_out <= #(LINE_DELAY) eoc;
-  assign deoc = force_deoc ? deoc_forced : line_out;
 
   // Reference model of the level loop, kept as level numbers 1 to 5
   integer model_level = 3;
@@ -255,6 +237,8 @@ module logic_tb;
   logic [9:0] expected_code = '0;
   logic [9:0] ones_seen = '0;
   logic [9:0] zeros_seen = '0;
+  integer     codes_exact = 0;
+  real        converted = 512.5;
   logic       converting = 1'b0;
   realtime    ready_rise = 0.0;
   realtime    track_fall = 0.0;
@@ -268,7 +252,8 @@ module logic_tb;
     decisions = 0;
     window_rises = 0;
     decided_code = '0;
-    expected_code = $rtoi(vin);
+    converted = vin;
+    expected_code = 10'(ideal_code(vin));
   end
 
   always @(posedge ready) if (converting) begin
@@ -278,8 +263,7 @@ module logic_tb;
     expect_true(bit_index >= 0, "more than ten decisions in one conversion");
     if (bit_index >= 0) begin
       decided_code[bit_index] = cmp_p;
-      expect_true(cmp_p === expected_code[bit_index],
-                  $sformatf("bit %0d decided %b for input %0.2f", bit_index, cmp_p, vin));
+      expect_true(cmp_p !== cmp_n, $sformatf("bit %0d decided with both comparator outputs %b", bit_index, cmp_p));
     end
     decisions = decisions + 1;
     #0.05;
@@ -293,7 +277,7 @@ module logic_tb;
     window_rises = window_rises + 1;
     expect_true(track === 1'b0 && eoc === 1'b0, "cmp_clk rose while tracking or after eoc");
     if (window_rises == 1)
-      expect_true($realtime - track_fall >= HELD_DELAY - TOLERANCE,
+      expect_true($realtime - track_fall >= hold - TOLERANCE,
                   $sformatf("first comparison %0.3f ns after track fell", $realtime - track_fall));
   end
 
@@ -301,7 +285,7 @@ module logic_tb;
     real settle;
     real expected;
     settle = $realtime - ready_rise;
-    expected = settle_delay();
+    expected = settle_ns[level_number(level)];
     expect_true(settle > expected - TOLERANCE && settle < expected + TOLERANCE,
                 $sformatf("DAC settle %0.3f ns at level code %b, expected %0.3f ns", settle, level, expected));
   end
@@ -325,6 +309,12 @@ module logic_tb;
       conversions_checked = conversions_checked + 1;
       ones_seen = ones_seen | dout;
       zeros_seen = zeros_seen | ~dout;
+
+      // Allow one code of comparator and kT/C noise at each conversion, and
+      // count the exact codes over the run
+      expect_true(dout + 1 >= expected_code && dout <= expected_code + 1,
+                  $sformatf("code %0d for input %0.2f LSB, ideal %0d", dout, converted, expected_code));
+      if (dout === expected_code) codes_exact = codes_exact + 1;
     end
     #1.3;
     expect_true(eoc === 1'b0 && cmp_clk === 1'b0 && cmd_p_hi === 9'h1ff && cmd_n_hi === 9'h1ff &&
@@ -388,10 +378,10 @@ module logic_tb;
 
   function automatic real next_input(input integer number);
     real fixed [0:11];
-    fixed = '{0.5, 1023.5, 682.5, 341.5, 512.5, 511.5, 700.25, 300.75, 1.5, 1022.5, 127.5, 896.5};
+    fixed = '{0.5, 1023.5, 682.5, 341.5, 512.5, 511.5, 700.5, 300.5, 1.5, 1022.5, 127.5, 896.5};
     if (number < 12) return fixed[number];
     seed = (seed * 1103515245 + 12345) & 32'h7fffffff;
-    return (seed % 1024) + 0.25 + 0.5 * ((seed >> 12) % 2);
+    return (seed % 1024) + 0.5;
   endfunction
 
   always @(posedge ck_sam) if (en === 1'b1) begin
@@ -407,14 +397,18 @@ module logic_tb;
 
   always @(negedge en) conversion = 0;
 
-  // Slow the comparator below the needed level, so that eoc comes in time
-  // but deoc after the edge (66.5 ns after the falling edge at every level)
+  // Set the model's delay line at each sampling edge, so that deoc comes
+  // after the rising edge when the level is below the conversion's need and
+  // before it otherwise, with eoc in time either way
   always @(negedge ck_sam) if (en === 1'b1) begin
+    integer number;
     conversion = conversion + 1;
-    if (conversion <= MAX_CONVERSIONS) level_of[conversion] = level_number(level);
-    if (!fixed_decision_time)
-      decision_time = (conversion <= MAX_CONVERSIONS && level_number(level) < need[conversion]) ?
-                      6.41 - 1.8 * settle_delay() : 0.9;
+    number = level_number(level);
+    if (conversion <= MAX_CONVERSIONS) level_of[conversion] = number;
+    if (conversion <= MAX_CONVERSIONS && number < need[conversion])
+      dut.line.delay = LOW_TIME + DEOC_MARGIN - conversion_time(number, 1'b0);
+    else
+      dut.line.delay = LOW_TIME - DEOC_MARGIN - conversion_time(number, 1'b1);
   end
 
   // Draw from a fixed-seed generator of its own, apart from the input codes
@@ -504,10 +498,9 @@ module logic_tb;
     expect_blocks(1, "32", "wake-up with ck_sam low");
 
     $display("fast comparator in block 3, saturation at level 1");
-    fixed_decision_time = 1'b1;
-    decision_time = 0.2;
+    set_comparator(0.2, 0.0);
     wait_block(3);
-    fixed_decision_time = 1'b0;
+    set_comparator(-1.0, -1.0);
     wait_block(4);
     expect_blocks(3, "11", "saturation at level 1");
 
@@ -520,17 +513,15 @@ module logic_tb;
     expect_blocks(10, "4545", "single late conversions");
 
     $display("unfinished conversions");
-    fixed_decision_time = 1'b1;
-    decision_time = 8.0;
+    set_comparator(8.0, 0.0);
     wait_block(14);
-    decision_time = 0.9;
-    fixed_decision_time = 1'b0;
+    set_comparator(-1.0, -1.0);
     wait_block(15);
     expect_blocks(14, "45", "unfinished conversions");
 
     $display("deoc moving across the rising edge");
     model_valid = 1'b0;
-    force_deoc = 1'b1;
+    force dut.deoc = deoc_forced;
     begin
       realtime first_edge;
       first_edge = last_rise + HIGH_TIME + LOW_TIME;
@@ -541,7 +532,7 @@ module logic_tb;
         deoc_forced = !n[0];
       end
     end
-    force_deoc = 1'b0;
+    release dut.deoc;
 
     $display("reset in the middle of a conversion");
     sleep("after en fell in a conversion");
@@ -623,6 +614,19 @@ module logic_tb;
     expect_blocks(1, "32121211211", "pair move past level 1");
     sleep("after the move past level 1");
 
+    $display("lock at each pair of levels");
+    for (int pair = 1; pair <= 4; pair++) begin
+      string expected;
+      string pattern;
+      expected = pair == 1 ? "3212121212" : pair == 2 ? "3232323232" : pair == 3 ? "3434343434" : "3454545454";
+      pattern = pair == 1 ? "2222" : pair == 2 ? "3333" : pair == 3 ? "4444" : "5555";
+      plan(1, 10, pattern);
+      wake(pair[0]);
+      wait_block(10);
+      expect_blocks(1, expected, $sformatf("lock at levels %0d and %0d", pair, pair + 1));
+      sleep($sformatf("after the lock at levels %0d and %0d", pair, pair + 1));
+    end
+
     $display("random verdicts against the reference model");
     for (int run = 0; run < 3; run++) begin
       integer corner;
@@ -641,7 +645,10 @@ module logic_tb;
     end
 
     expect_true(ones_seen === 10'h3ff && zeros_seen === 10'h3ff, "some dout bit never took both values");
+    expect_true(codes_exact >= 0.98 * conversions_checked,
+                $sformatf("only %0d of %0d codes ideal", codes_exact, conversions_checked));
     expect_true(conversions_checked >= 400, $sformatf("only %0d conversions checked", conversions_checked));
+    $display("ideal codes: %0d of %0d", codes_exact, conversions_checked);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);

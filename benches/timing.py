@@ -5,8 +5,6 @@ import argparse
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -14,12 +12,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import adc  # noqa: E402
+from measure import adc, run  # noqa: E402
 from measure.timing import conversion_timing  # noqa: E402
 from measure.waves import WaveError, crossings, read_wrdata, value_at  # noqa: E402
 
 DECK = ROOT / "benches" / "timing.sp"
-LOGIC = ROOT / "build" / "logic" / "sar_control.spice"
 CONFIGURATION = ROOT / "signoff" / "bresar.toml"
 WAVE = "timing_wave.txt"
 ENABLE_TIME = 450e-9
@@ -77,19 +74,6 @@ def measure(wave, vdd):
     return figures(found, codes_after(wave, found, vdd))
 
 
-def save_also(body, names):
-    """Add the vectors to the deck's save line and to its wrdata line."""
-    for pattern in (r"(?m)^save\s.*$", rf"(?m)^wrdata\s+{re.escape(WAVE)}\s.*$"):
-        lines = list(re.finditer(pattern, body))
-        if len(lines) != 1:
-            raise WaveError(f"{DECK} holds {len(lines)} lines that match {pattern!r}, not one")
-        line = lines[0]
-        present = {word.lower() for word in line[0].split()}
-        added = "".join(f" {name}" for name in names if name not in present)
-        body = body[:line.end()] + added + body[line.end():]
-    return body
-
-
 def held_level(text):
     """The level of a run, from SIGNOFF_LEVEL."""
     try:
@@ -103,7 +87,7 @@ def held_level(text):
 
 def bench():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    header = os.environ["SIGNOFF_HEADER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     deck_text = DECK.read_text()
@@ -113,41 +97,21 @@ def bench():
         level = held_level(os.environ.get("SIGNOFF_LEVEL"))
         if not re.search(r"(?im)^\.param\s+level\s*=", Path(header).read_text()):
             raise WaveError(f"{header} sets no level parameter")
-        library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" \
-            / "spice" / "sg13g2_stdcell.spice"
-        paths = [DECK.parent / name.strip("'\"") for name in re.findall(r"(?im)^\.include\s+(\S+)", deck_text)]
-        if not LOGIC.exists():
-            raise WaveError(f"no logic netlist at {LOGIC}; run make logic")
-        texts = [deck_text] + [path.read_text() for path in paths + [LOGIC]]
-        registers = adc.registers("\n".join(texts), library.read_text(), path=("xcontrol",))
+        registers = run.logic_registers(DECK, deck_text, path=("xcontrol",))
     except (OSError, WaveError) as error:
         print(f"timing: {error}", file=sys.stderr)
         return 1
     print(f"timing: checking {len(registers)} register outputs against their clock edges", flush=True)
 
-    # Write the run deck
-    body = deck_text.split("\n", 1)[1]
-    body = re.sub(r"(?m)^\.include \.\./", f".include {ROOT}/", body)
-    try:
-        body = save_also(body, adc.saved_vectors(registers))
-    except WaveError as error:
-        print(f"timing: {error}", file=sys.stderr)
-        return 1
-    run = folder / "timing_run.sp"
-    run.write_text(f"bresar conversion time at {corner}, level {level}\n"
-                   f".include {header}\n.include {netlist}\n{body}\n.end\n")
-
     # Simulate
     print(f"timing: simulating the fast and the slow code at {corner}, level {level}", flush=True)
-    log = folder / "timing_run.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"timing: ngspice used {usage.ru_utime + usage.ru_stime:.0f} CPU seconds", flush=True)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", text):
-        print(f"timing: ngspice failed, see {log}", file=sys.stderr)
+    try:
+        body = run.save_also(deck_text.split("\n", 1)[1], adc.saved_vectors(registers), WAVE, DECK)
+        cpu = run.run_deck(folder, "timing_run", f"bresar conversion time at {corner}, level {level}", body)
+    except (OSError, WaveError) as error:
+        print(f"timing: {error}", file=sys.stderr)
         return 1
+    print(f"timing: ngspice used {cpu:.0f} CPU seconds", flush=True)
 
     # Measure
     try:
@@ -164,34 +128,7 @@ def bench():
 
 def configuration(name, source=CONFIGURATION):
     """A scratch configuration that holds the cells of the sign-off configuration and the timing bench alone."""
-    settings = tomllib.loads(Path(source).read_text())
-    adc_cells = [entry for entry in settings.get("bench", []) if entry.get("name") == "adc"]
-    if not adc_cells or "cell" not in adc_cells[0]:
-        raise WaveError(f"{source} holds no adc bench with its cells")
-    if "include" not in settings:
-        raise WaveError(f"{source} includes no limits file")
-    lines = ["# Scratch configuration of the timing sweep, written by make timing",
-             f"include = {_toml(settings['include'])}", f"name = {_toml(name)}"]
-    for table in ("spice", "library"):
-        if table in settings:
-            lines += ["", f"[{table}]"] + [f"{key} = {_toml(value)}" for key, value in settings[table].items()]
-    for cell in settings.get("cell", []):
-        lines += ["", "[[cell]]"] + [f"{key} = {_toml(value)}" for key, value in cell.items()]
-    lines += ["", "[[bench]]", 'name = "timing"', 'command = "python3 benches/timing.py"',
-              f"cell = {_toml(adc_cells[0]['cell'])}", "minutes = 60"]
-    return "\n".join(lines) + "\n"
-
-
-def _toml(value):
-    if isinstance(value, str):
-        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return repr(value)
-    if isinstance(value, list):
-        return "[" + ", ".join(_toml(item) for item in value) + "]"
-    raise WaveError(f"cannot write {value!r} into the scratch configuration")
+    return run.scratch_configuration(name, "timing", "python3 benches/timing.py", source)
 
 
 def read_run(path):

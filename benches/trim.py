@@ -1,16 +1,23 @@
 #!/usr/bin/env python3
-"""Comparator trim"""
+"""Comparator trim: characterised on transistors, searched on the model, confirmed on transistors"""
 import os
-import re
 import subprocess
 import sys
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from measure import trim_search  # noqa: E402
+
 LSB = 1.953125e-3
 WINDOW = 0.125
-STEPS = 12
 TRIM_TEMP = 27
 TRIM_VDD = 1.2
-KEYS = ("sar", "trip_low", "trip_high", "code", "level1", "level5", "code16", "code0", "code31")
+CODES = 32
+
+# Bisection steps: fine where the trimmed offset is read, coarse where only the trim range is
+FINE, COARSE = 12, 10
+FINE_TAGS = {"char16", "level1", "level5"} | {f"confirm{code}" for code in range(CODES)}
 
 # Comparison phase
 # Each comparison is read 1.9 ns after the clock edge. One in which neither output has risen by then
@@ -97,11 +104,11 @@ def compare(temp, supply, where):
     return COMPARE.format(stops=stops, tail=f"{CLOCK_TAIL:.4g}", temp=temp, half=f"{supply / 2:g}", where=where)
 
 
-def bisection(tag, temp, supply):
+def bisection(tag, temp, supply, steps):
     """Control lines that find the trip point and echo it under tag."""
     return (f"* trip point {tag}\n"
             f"set lo = {-WINDOW}\nset hi = {WINDOW}\n"
-            f"repeat {STEPS}\n"
+            f"repeat {steps}\n"
             "let mid = ($lo + $hi) / 2\nset midv = \"$&mid\"\nalterparam vid = $midv\n"
             + compare(temp, supply, f"{tag} at vid $midv") +
             "if $positive eq 1\nset hi = \"$midv\"\nelse\nset lo = \"$midv\"\nend\nend\n"
@@ -116,57 +123,46 @@ def set_level(level):
     return "".join(f"alterparam l{k} = {1 if level > k + 1 else 0}\n" for k in range(4))
 
 
-def control(vdd, temp):
-    """The whole procedure as one ngspice session, so every step sees the same mismatch."""
+def session(steps):
+    """One ngspice session: the control lines of its bisections, each a (tag, code, level, vdd, temp) tuple."""
     lines = ["set num_threads=1", "save outp outn"]
-
-    # search the code at 1.2 V and 27 C, level 1
-    # Results live in shell variables, because destroy all drops the vectors of each run.
-    lines.append(set_level(1) + "alterparam vid = 0")
-    for k in range(4, -1, -1):
-        lines.append(f"alterparam t{k} = 1\n" + compare(TRIM_TEMP, TRIM_VDD, f"sar bit {k} at vid 0")
-                     + f"if $positive eq 1\nset c{k} = 1\nelse\nset c{k} = 0\nalterparam t{k} = 0\nend")
-    lines.append("let sar = 16 * $c4 + 8 * $c3 + 4 * $c2 + 2 * $c1 + $c0\necho TRIM sar $&sar")
-
-    # take the next code up by ripple carry, keep the code at 31
-    carry = ["let carry = 1"]
-    for k in range(5):
-        carry.append(f"let n{k} = $c{k} + carry - 2 * $c{k} * carry\nlet carry = $c{k} * carry")
-    for k in range(5):
-        carry.append(f"let n{k} = n{k} * (1 - carry) + $c{k} * carry\nset n{k} = \"$&n{k}\"")
-    lines.append("\n".join(carry))
-
-    # keep whichever of the two codes lies closer to zero offset
-    lines.append("".join(f"alterparam t{k} = $c{k}\n" for k in range(5)) + bisection("trip_low", TRIM_TEMP, TRIM_VDD)
-                 + "set low = \"$&trip\"")
-    lines.append("".join(f"alterparam t{k} = $n{k}\n" for k in range(5)) + bisection("trip_high", TRIM_TEMP, TRIM_VDD)
-                 + "set high = \"$&trip\"")
-    lines.append("let pick = abs($high) lt abs($low)\n"
-                 + "".join(f"let f{k} = pick * $n{k} + (1 - pick) * $c{k}\nset f{k} = \"$&f{k}\"\n" for k in range(5))
-                 + "let code = 16 * $f4 + 8 * $f3 + 4 * $f2 + 2 * $f1 + $f0\necho TRIM code $&code")
-
-    # measure at the corner
-    lines.append(f"alterparam vsup = {vdd}")
-    lines.append("".join(f"alterparam t{k} = $f{k}\n" for k in range(5)) + set_level(1) + bisection("level1", temp, vdd))
-    lines.append(set_level(5) + bisection("level5", temp, vdd))
-    for code in (16, 0, 31):
+    for tag, code, level, supply, temp in steps:
         bits = [(code >> k) & 1 for k in range(5)]
-        lines.append(set_code(bits) + set_level(1) + bisection(f"code{code}", temp, vdd))
+        lines.append(f"alterparam vsup = {supply}\n" + set_code(bits) + set_level(level)
+                     + bisection(tag, temp, supply, FINE if tag in FINE_TAGS else COARSE))
     return ".control\n" + "\n\n".join(lines) + "\n.endc\n"
 
 
-def deck(header, netlist, core, stdcells, vdd, temp):
+def characterisation():
+    """Trip points at the middle and both end codes, at 1.2 V and 27 C, level 1."""
+    return [(f"char{code}", code, 1, TRIM_VDD, TRIM_TEMP) for code in (16, 0, 31)]
+
+
+def confirmation(candidates):
+    """Trip points of the chosen code and its neighbours, at 1.2 V and 27 C, level 1."""
+    return [(f"confirm{code}", code, 1, TRIM_VDD, TRIM_TEMP) for code in candidates]
+
+
+def measurement(code, vdd, temp):
+    """Trip points at the corner: the trimmed code at levels 1 and 5, and the range codes at level 1."""
+    return [("level1", code, 1, vdd, temp), ("level5", code, 5, vdd, temp),
+            ("code16", 16, 1, vdd, temp), ("code0", 0, 1, vdd, temp), ("code31", 31, 1, vdd, temp)]
+
+
+def deck(header, netlist, core, stdcells, steps):
     # Shunt every node with 10 Gohm: the trim capacitors behind open switches float at DC, and at the
     # slow corners the operating point otherwise falls back to a transient start that can diverge.
+    # Every session holds the same circuit, so each draws the same mismatch for the sample.
     return ("comparator trim search\n"
             f'.include "{header}"\n.include "{netlist}"\n.include "{stdcells}"\n.include "{core}"\n'
             ".options method=gear reltol=1e-4 rshunt=1e10\n"
-            + DUT.format(trim_vdd=TRIM_VDD) + control(vdd, temp) + ".end\n")
+            + DUT.format(trim_vdd=TRIM_VDD) + session(steps) + ".end\n")
 
 
-def parse(text):
-    """Read the TRIM lines of an ngspice log into a dict; fail on an unresolved comparison or on anything
-    missing or garbled."""
+def parse(text, steps):
+    """Read the TRIM lines of one session's log into {tag: trip point}; fail on an unresolved comparison,
+    on anything missing or garbled, and on a trip point at the edge of the search window."""
+    tags = [step[0] for step in steps]
     found = {}
     for line in text.splitlines():
         if line.startswith("UNRESOLVED "):
@@ -175,18 +171,19 @@ def parse(text):
         if not line.startswith("TRIM "):
             continue
         parts = line.split()
-        if len(parts) != 3 or parts[1] not in KEYS:
+        if len(parts) != 3 or parts[1] not in tags:
             raise ValueError(f"garbled trim line: {line!r}")
         try:
             found[parts[1]] = float(parts[2])
         except ValueError:
             raise ValueError(f"garbled trim value: {line!r}") from None
-    missing = [k for k in KEYS if k not in found]
+    missing = [tag for tag in tags if tag not in found]
     if missing:
         raise ValueError("ngspice output lacks " + ", ".join(missing))
-    for key in KEYS[1:]:
-        if key != "code" and abs(found[key]) > WINDOW - 2 * WINDOW / 2**STEPS:
-            raise ValueError(f"{key} lies at the edge of the +-{WINDOW * 1e3:.0f} mV search window")
+    for tag in tags:
+        count = FINE if tag in FINE_TAGS else COARSE
+        if abs(found[tag]) > WINDOW - 2 * WINDOW / 2**count:
+            raise ValueError(f"{tag} lies at the edge of the +-{WINDOW * 1e3:.0f} mV search window")
     return found
 
 
@@ -195,17 +192,74 @@ def retried(text):
     return sum(1 for line in text.splitlines() if line.startswith("SLOW "))
 
 
-def figures(found):
-    """Bench figures from the trip points (volts) of one run."""
-    worse = max(abs(found["level1"]), abs(found["level5"]))
+def comparator_parameters(found):
+    """The model's comparator at 1.2 V and 27 C from the characterisation: offset at code 16 and the step."""
+    return {"offset16_mv": found["char16"] * 1e3,
+            "trim_step_mv": (found["char31"] - found["char0"]) * 1e3 / (CODES - 1)}
+
+
+def candidates(code):
+    """The chosen code and one on each side, inside the range."""
+    return [c for c in (code - 1, code, code + 1) if 0 <= c < CODES]
+
+
+def best(found, codes):
+    """The confirmed code whose trip point lies closest to zero; the lower code on a tie."""
+    return min(codes, key=lambda code: (abs(found[f"confirm{code}"]), code))
+
+
+def figures(characterised, confirmed, measured, code, predicted):
+    """Bench figures from the trip points (volts) of the three sessions."""
+    worse = max(abs(measured["level1"]), abs(measured["level5"]))
     return {
         "offset_lsb": worse / LSB,
-        "offset_raw_mv": found["code16"] * 1e3,
-        "code": int(round(found["code"])),
-        "range_mv": min(abs(found["code0"] - found["code16"]), abs(found["code31"] - found["code16"])) * 1e3,
-        "offset_level1_mv": found["level1"] * 1e3,
-        "offset_level5_mv": found["level5"] * 1e3,
+        "offset_raw_mv": characterised["char16"] * 1e3,
+        "code": code,
+        "range_mv": min(abs(measured["code0"] - measured["code16"]),
+                        abs(measured["code31"] - measured["code16"])) * 1e3,
+        "offset_level1_mv": measured["level1"] * 1e3,
+        "offset_level5_mv": measured["level5"] * 1e3,
+        "model_miss_mv": max(abs(confirmed[f"confirm{c}"] * 1e3 - predicted[c]) for c in predicted),
     }
+
+
+def run_session(name, steps, paths, folder, env):
+    """Write and run one session's deck; return its trip points."""
+    path = os.path.join(folder, f"trim_{name}.sp")
+    with open(path, "w") as f:
+        f.write(deck(*paths, steps))
+    run = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
+                         env=dict(env, PDK="ihp-sg13g2"))
+    log = os.path.join(folder, f"trim_{name}.log")
+    with open(log, "w") as f:
+        f.write(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise ValueError(f"ngspice failed with code {run.returncode} in the {name} session, see {log}")
+    print(f"trim: {name}: {retried(run.stdout)} comparison phases ended unresolved and were run again longer",
+          flush=True)
+    return parse(run.stdout, steps)
+
+
+def procedure(paths, folder, env, vdd, temp):
+    """The trim procedure on one sample: characterise, search on the model, confirm, measure at the corner."""
+    # Characterise on transistors at 1.2 V and 27 C
+    characterised = run_session("characterise", characterisation(), paths, folder, env)
+    comparator = comparator_parameters(characterised)
+    print(f"trim: offset at code 16 {comparator['offset16_mv']:.3f} mV, step {comparator['trim_step_mv']:.3f} mV",
+          flush=True)
+
+    # Search the code on the model
+    code = trim_search.search(comparator, os.path.join(folder, "search"))
+    predicted = {c: trim_search.offset_mv(comparator, c) for c in candidates(code)}
+    print(f"trim: the model chose code {code}", flush=True)
+
+    # Confirm it and its neighbours on transistors, keep the best
+    confirmed = run_session("confirm", confirmation(candidates(code)), paths, folder, env)
+    chosen = best(confirmed, candidates(code))
+
+    # Measure at the corner
+    measured = run_session("measure", measurement(chosen, vdd, temp), paths, folder, env)
+    return figures(characterised, confirmed, measured, chosen, predicted)
 
 
 def main():
@@ -215,31 +269,15 @@ def main():
         vdd, temp = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
     except KeyError as missing:
         sys.exit(f"trim: environment variable {missing} is not set")
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    core = os.path.join(root, "design", "spice", "comparator_core.spice")
+    core = os.path.join(ROOT, "design", "spice", "comparator_core.spice")
     stdcells = os.path.join(env.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",
                             "spice", "sg13g2_stdcell.spice")
-
-    # write and run the deck
-    path = os.path.join(folder, "trim.sp")
-    with open(path, "w") as f:
-        f.write(deck(header, netlist, core, stdcells, vdd, temp))
-    print(f"trim: corner {env.get('SIGNOFF_CORNER', '?')}, seed {env.get('SIGNOFF_SEED', '?')}, running ngspice",
-          flush=True)
-    run = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
-                         env=dict(env, PDK="ihp-sg13g2"))
-    with open(os.path.join(folder, "trim.log"), "w") as f:
-        f.write(run.stdout + run.stderr)
-    if run.returncode != 0:
-        sys.exit(f"trim: ngspice failed with code {run.returncode}, see {folder}/trim.log")
-
-    # report
+    print(f"trim: corner {env.get('SIGNOFF_CORNER', '?')}, seed {env.get('SIGNOFF_SEED', '?')}", flush=True)
     try:
-        found = parse(run.stdout)
-    except ValueError as error:
+        found = procedure((header, netlist, core, stdcells), folder, env, vdd, temp)
+    except (ValueError, trim_search.SearchError) as error:
         sys.exit(f"trim: {error}")
-    print(f"trim: {retried(run.stdout)} comparison phases ended unresolved and were run again longer")
-    for name, value in figures(found).items():
+    for name, value in found.items():
         print(f"{name} = {value:g}")
 
 

@@ -212,3 +212,19 @@ large as the 13% ceiling allows. Both sides of each bank ratio are cap_cmim (the
 reservoir), and the comparator rails carry a make-up capacitor so that they load like a DAC slice. The
 top code measured 11.92 to 12.02% at the bcs, typical and wcs capacitor corners (tt devices, 1.32 V),
 and the DAC rails droop 18 to 31 mV over the 70 ns window.
+
+The comparator's booster rail lags its decision
+-----------------------------------------------
+
+A transient of the comparator bench at ss_cold, level 5, 1 mV input (run folder of the comparator
+bench, rails vddc and vssc probed) shows the sinker rail at -43 mV half a nanosecond after the clock
+edge and at -60 mV by the decision, while the booster rail first droops to 1.051 V under the first
+stage's current and reaches 1.105 V only after the decision (the 67 mV that its 6% bank gives is
+partly eaten by the same current). Over 0.5 to 0.9 ns after the clock edge the span widens by 7.5%
+of VDD at ss_cold and 7.0% at ss_hot from level 1 to level 5, against the 12% static widening of the
+weights, and decision time falls only from 1.25 to 0.96 ns (ss_cold) and 1.24 to 1.06 ns (ss_hot).
+This is one cause of the missed T(1)/T(5) ratio in the timing sweep. The cure is a reservoir that holds
+the first stage's charge with less droop, or a bank that fires ahead of the comparator clock; neither is
+made yet. The comparator bench now prints this widening (span_widening_pct) and the project's row
+comparator_span holds it at no less than 6%, half the static figure, which also catches a booster bank
+driven from the wrong phase (4.8% at ss_hot with the planted fault).

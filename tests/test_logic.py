@@ -62,6 +62,7 @@ LOOP_CASES = (
     "pair move past level 5, level 5 held",
     "pair move past level 1, level 1 held",
     "deoc moving across the rising edge",
+    "lock at each pair of levels",
 )
 
 
@@ -83,12 +84,34 @@ def test_bench_runs(tmp_path):
         assert f"  {case}" in progress, f"case not run: {case}"
 
 
+def copy_bench(copy):
+    """Copy the bench, the logic, the model and the bench's parameter file."""
+    names = ["benches/logic.py", "benches/logic_tb.sv", "design/rtl/level_loop.sv", "design/rtl/sar_control.sv",
+             "measure/__init__.py", "measure/model.py", "tests/cases/logic_params.txt",
+             *(str(path.relative_to(ROOT)) for path in (ROOT / "design" / "model").glob("*.sv"))]
+    for name in names:
+        (copy / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, copy / name)
+
+
+def test_bench_fails_on_garbled_parameters(tmp_path):
+    print("running the bench on a copy whose parameter file lacks hold_ns")
+    copy = tmp_path / "project"
+    copy_bench(copy)
+    path = copy / "tests" / "cases" / "logic_params.txt"
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith("hold_ns")))
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"))
+    result = subprocess.run([sys.executable, str(copy / "benches" / "logic.py")], cwd=copy,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "hold_ns" in result.stderr
+    assert "failures = " not in result.stdout
+
+
 def test_bench_fails_on_level_sense(tmp_path):
     print("running the bench on a copy with the level-sense fault")
     copy = tmp_path / "project"
-    for name in ("benches/logic.py", "benches/logic_tb.sv", "design/rtl/level_loop.sv", "design/rtl/sar_control.sv"):
-        (copy / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / name, copy / name)
+    copy_bench(copy)
     patch = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "level_sense.patch")],
                            cwd=copy, capture_output=True, text=True)
     assert patch.returncode == 0, patch.stdout + patch.stderr

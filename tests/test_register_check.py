@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from measure import adc
+from measure.run import save_also
 from measure.waves import WaveError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -211,7 +212,7 @@ def test_bench_saves_the_registers():
     adc_bench = bench()
     body = adc_bench.DECK.read_text()
     names = adc.saved_vectors(found())
-    text = adc_bench.save_also(body, names)
+    text = save_also(body, names, adc_bench.WAVE)
     for keyword in ("save", "wrdata adc_wave.txt"):
         line = next(line for line in text.splitlines() if line.startswith(keyword + " "))
         old = next(line for line in body.splitlines() if line.startswith(keyword + " "))
@@ -226,7 +227,7 @@ def test_bench_deck_without_save_line_fails():
     adc_bench = bench()
     body = adc_bench.DECK.read_text()
     with pytest.raises(WaveError, match="0 lines"):
-        adc_bench.save_also(body.replace("\nsave ", "\n* save "), ["v(en)"])
+        save_also(body.replace("\nsave ", "\n* save "), ["v(en)"], adc_bench.WAVE)
     wrdata = next(line for line in body.splitlines() if line.startswith("wrdata "))
     with pytest.raises(WaveError, match="2 lines"):
-        adc_bench.save_also(body.replace(wrdata, wrdata + "\n" + wrdata), ["v(en)"])
+        save_also(body.replace(wrdata, wrdata + "\n" + wrdata), ["v(en)"], adc_bench.WAVE)

@@ -7,6 +7,7 @@ import tomllib
 import numpy as np
 import pytest
 
+from measure.run import save_also
 from measure.waves import WaveError
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -247,10 +248,10 @@ def test_two_conversions_needed():
 def test_saved_vectors_reach_the_deck():
     print("adding register vectors to the deck's save and wrdata lines")
     body = open(timing.DECK).read()
-    added = timing.save_also(body, ["v(xcontrol.enabled)", "v(ck_sam)"])
+    added = save_also(body, ["v(xcontrol.enabled)", "v(ck_sam)"], timing.WAVE)
     for line in added.splitlines():
         if line.startswith(("save ", "wrdata ")):
             assert line.endswith(" v(xcontrol.enabled)")
             assert line.count("v(ck_sam)") == 1
     with pytest.raises(WaveError, match="not one"):
-        timing.save_also(body + "\nsave v(en)\n", ["v(xcontrol.enabled)"])
+        save_also(body + "\nsave v(en)\n", ["v(xcontrol.enabled)"], timing.WAVE)

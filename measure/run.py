@@ -1,0 +1,93 @@
+"""Run decks of the whole converter"""
+
+import os
+import re
+import resource
+import subprocess
+import tomllib
+from pathlib import Path
+
+from measure import adc
+from measure.waves import WaveError
+
+ROOT = Path(__file__).resolve().parent.parent
+LOGIC = ROOT / "build" / "logic" / "sar_control.spice"
+FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted")
+
+
+def stdcell_library():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" \
+        / "sg13g2_stdcell.spice"
+
+
+def logic_registers(deck, deck_text, **options):
+    """The registers of the logic, from the deck, the subcircuits that it includes and the logic netlist."""
+    paths = [Path(deck).parent / name.strip("'\"") for name in re.findall(r"(?im)^\.include\s+(\S+)", deck_text)]
+    if not LOGIC.exists():
+        raise WaveError(f"no logic netlist at {LOGIC}; run make logic")
+    texts = [deck_text] + [path.read_text() for path in paths + [LOGIC]]
+    return adc.registers("\n".join(texts), stdcell_library().read_text(), **options)
+
+
+def save_also(body, names, wave, deck="the deck"):
+    """Add the vectors to the deck's save line and to its wrdata line of the file wave."""
+    for pattern in (r"(?m)^save\s.*$", rf"(?m)^wrdata\s+{re.escape(wave)}\s.*$"):
+        lines = list(re.finditer(pattern, body))
+        if len(lines) != 1:
+            raise WaveError(f"{deck} holds {len(lines)} lines that match {pattern!r}, not one")
+        line = lines[0]
+        present = {word.lower() for word in line[0].split()}
+        added = "".join(f" {name}" for name in names if name not in present)
+        body = body[:line.end()] + added + body[line.end():]
+    return body
+
+
+def run_deck(folder, name, title, body):
+    """Write folder/name.sp from the deck body (its title line dropped) between signoff's header and netlist,
+    run it, and return the CPU seconds that ngspice used; fail on any simulator error."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    body = re.sub(r"(?m)^\.include \.\./", f".include {ROOT}/", body)
+    run = Path(folder) / f"{name}.sp"
+    run.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    log = Path(folder) / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    if done.returncode != 0 or FAILURE.search(log.read_text(errors="replace")):
+        raise WaveError(f"ngspice failed, see {log}")
+    return cpu
+
+
+def scratch_configuration(name, bench, command, source, minutes=60):
+    """A scratch configuration that holds the limits and cells of a sign-off configuration and one command
+    bench on the cells of its adc bench."""
+    settings = tomllib.loads(Path(source).read_text())
+    adc_cells = [entry for entry in settings.get("bench", []) if entry.get("name") == "adc"]
+    if not adc_cells or "cell" not in adc_cells[0]:
+        raise WaveError(f"{source} holds no adc bench with its cells")
+    if "include" not in settings:
+        raise WaveError(f"{source} includes no limits file")
+    lines = [f"# Scratch configuration of the {bench} bench, written by make {bench}",
+             f"include = {_toml(settings['include'])}", f"name = {_toml(name)}"]
+    for table in ("spice", "library"):
+        if table in settings:
+            lines += ["", f"[{table}]"] + [f"{key} = {_toml(value)}" for key, value in settings[table].items()]
+    for cell in settings.get("cell", []):
+        lines += ["", "[[cell]]"] + [f"{key} = {_toml(value)}" for key, value in cell.items()]
+    lines += ["", "[[bench]]", f"name = {_toml(bench)}", f"command = {_toml(command)}",
+              f"cell = {_toml(adc_cells[0]['cell'])}", f"minutes = {minutes}"]
+    return "\n".join(lines) + "\n"
+
+
+def _toml(value):
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(_toml(item) for item in value) + "]"
+    raise WaveError(f"cannot write {value!r} into the scratch configuration")
