@@ -121,6 +121,18 @@ def figures(found, supply_current):
     }
 
 
+def model_error(transistor, model, numbers=DC_LEVELS):
+    """Largest code difference between the transistor run and the model over the given conversions."""
+    codes = []
+    for run in (transistor, model):
+        found = {one.number: one.code for one in run}
+        missing = [number for number in numbers if number not in found]
+        if missing:
+            raise WaveError(f"conversions {missing} are missing from a run, so the model cannot be compared")
+        codes.append(found)
+    return max(abs(codes[0][number] - codes[1][number]) for number in numbers)
+
+
 @dataclasses.dataclass(frozen=True)
 class Register:
     name: str

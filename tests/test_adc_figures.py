@@ -1,5 +1,7 @@
 """Tests of the whole-converter figures on synthetic runs with known answers."""
 
+import types
+
 import numpy as np
 import pytest
 
@@ -152,3 +154,26 @@ def test_wrdata_reader(tmp_path):
     headless.write_text(" 0 1\n 1 2\n")
     with pytest.raises(WaveError):
         read_wrdata(headless)
+
+
+def coded(codes, first=1):
+    return [types.SimpleNamespace(number=first + n, code=code) for n, code in enumerate(codes)]
+
+
+def test_model_error_known_answer():
+    print("comparing model and transistor codes over conversions 17 to 32")
+    transistor = coded(list(range(100, 132)))
+    model = coded([code + (3 if number == 20 else 0) for number, code in enumerate(range(100, 132), 1)])
+    assert adc.model_error(transistor, model) == 3
+    assert adc.model_error(model, transistor) == 3
+    early = coded([code + (5 if number == 10 else -1) for number, code in enumerate(range(100, 132), 1)])
+    assert adc.model_error(transistor, early) == 1
+
+
+def test_model_error_missing_conversion_fails():
+    print("a run that lacks one of conversions 17 to 32 fails the comparison")
+    transistor = coded(list(range(100, 132)))
+    with pytest.raises(WaveError, match=r"\[32\]"):
+        adc.model_error(transistor, coded(list(range(100, 131))))
+    with pytest.raises(WaveError, match="missing"):
+        adc.model_error([], transistor)

@@ -231,3 +231,14 @@ def test_bench_deck_without_save_line_fails():
     wrdata = next(line for line in body.splitlines() if line.startswith("wrdata "))
     with pytest.raises(WaveError, match="2 lines"):
         save_also(body.replace(wrdata, wrdata + "\n" + wrdata), ["v(en)"], adc_bench.WAVE)
+
+
+def test_bench_reads_the_trim_code():
+    print("reading the trim code from the deck's trim sources")
+    adc_bench = bench()
+    body = adc_bench.DECK.read_text()
+    assert adc_bench.trim_code(body) == 16
+    flipped = body.replace("vtrim0 trim0 0 0", "vtrim0 trim0 0 {vdd}").replace("vtrim4 trim4 0 {vdd}", "vtrim4 trim4 0 0")
+    assert adc_bench.trim_code(flipped) == 1
+    with pytest.raises(WaveError, match="trim0 to trim4"):
+        adc_bench.trim_code(body.replace("vtrim2 trim2 0 0", "vtrim2 trim2 0 0.6"))
