@@ -34,6 +34,10 @@ ccmpac topac 0 15f
 varray toparr 0 dc 0.5 ac 1
 xarray toparr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac
 
+* Shunt every node with 10 Gohm: the switch pumps and the top plates float at DC, and at ss,
+* -40 C and 1.32 V the operating point otherwise fails
+.options rshunt=1e10
+
 .control
 set num_threads=1
 

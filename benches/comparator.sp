@@ -39,6 +39,10 @@ xdut inp inn clk outp outn trim4 trim3 trim2 trim1 trim0 lvl3 lvl2 lvl1 lvl0 vdd
 xloadp loadp outp vdd 0 sg13g2_inv_1
 xloadn loadn outn vdd 0 sg13g2_inv_1
 
+* Shunt every node with 10 Gohm: the trim capacitors behind open switches float at DC, and at ss,
+* -40 C and 1.32 V the operating point otherwise fails
+.options rshunt=1e10
+
 .control
 set num_threads=1
 save clk outp outn vdd xdut.vddc xdut.vssc

@@ -8,7 +8,7 @@ first_compare: all layout
 	rm -rf $(FIRST_DIR)
 	@mkdir -p $(FIRST_DIR)
 	$(MAKE) --no-print-directory -j2 $(FIRST_CORNERS:%=first_compare_%)
-	@grep -H " = " $(FIRST_DIR)/*.out
+	@grep -h "" $(FIRST_DIR)/*.out
 
 # One scratch configuration a corner, so both runs can go side by side
 $(FIRST_CORNERS:%=first_compare_%): first_compare_%:

@@ -242,3 +242,15 @@ def test_bench_reads_the_trim_code():
     assert adc_bench.trim_code(flipped) == 1
     with pytest.raises(WaveError, match="trim0 to trim4"):
         adc_bench.trim_code(body.replace("vtrim2 trim2 0 0", "vtrim2 trim2 0 0.6"))
+
+
+def test_bench_sets_the_trim_code():
+    print("setting the trim code in the deck and reading it back")
+    adc_bench = bench()
+    body = adc_bench.DECK.read_text()
+    for code in (0, 5, 16, 22, 31):
+        assert adc_bench.trim_code(adc_bench.set_trim(body, code)) == code
+    with pytest.raises(WaveError, match="outside"):
+        adc_bench.set_trim(body, 32)
+    with pytest.raises(WaveError, match="sources of trim3"):
+        adc_bench.set_trim(body.replace("vtrim3 trim3 0 0", "* no trim3"), 4)
