@@ -1,5 +1,6 @@
 C-DAC side top-plate parasitic, gain error and MSB settling
 .include ../design/spice/cdac_side.spice
+.include $ROOT/design/spice/comparator_core.spice
 
 .param vdd=1.2 vref=1.0
 
@@ -16,21 +17,28 @@ vlo9 cmd_lo9 0 pwl(0 0 15n 0 15.1n {vdd})
 vhi cmd_hi 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
 vlo cmd_lo 0 pwl(0 0 35n 0 35.1n {vdd})
 
-* side under test, switch held off and comparator input stand-in (15 fF)
+* comparator in reset at trim code 16 and level 1, its other input held at the common mode
+vcm cm 0 0.5
+vclk clk_low 0 0
+vhigh high 0 {vdd}
+
+* side under test, switch held off, the comparator input and the macro's top-plate route
 xside top cmd_hi9 cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi
 + cmd_lo9 cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo vddb vssb vref 0 cdac_side
 xsw vin top off sense vdd 0 bootstrap_switch
 xhold sense off held vdd 0 hold_detector
 voff off 0 0
 vin vin 0 0.5
-ccmp top 0 15f
+xcmp top cm clk_low outp outn high 0 0 0 0 0 0 0 0 vdd 0 comparator_core
+cwire top 0 6f
 
 * capacitance probes: the same side with its top driven, and a bare array
 vtopac topac 0 dc 0.5 ac 1
 xsideac topac vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 vddb vssb vref 0 cdac_side
 xswac vin topac off senseac vdd 0 bootstrap_switch
 xholdac senseac off heldac vdd 0 hold_detector
-ccmpac topac 0 15f
+xcmpac topac cm clk_low outpac outnac high 0 0 0 0 0 0 0 0 vdd 0 comparator_core
+cwireac topac 0 6f
 varray toparr 0 dc 0.5 ac 1
 xarray toparr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac
 

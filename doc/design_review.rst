@@ -237,3 +237,76 @@ cut and 23 to 30 from that review.
      - minor
      - At least 80% of a cycle on bank rails (comparator and replica).
      - Timing sweep.
+
+Third round, during the corners, the model and the flow
+--------------------------------------------------------
+
+These faults turned up in the block benches at the corners and their crossings, in the characterisation
+of the model and in the flow of the logic. Those without a fix stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - At ss_cold, level 5, the comparator's booster rail droops under the first stage's current and lifts
+       only after the decision, so the span widens by 7.0 to 7.5% of VDD while the comparator decides,
+       against 12% static, and the level gains less decision time than planned.
+     - serious
+     - None yet (a reservoir that holds the first stage's charge, or a bank that fires ahead of the
+       comparator clock). One cause of the missed T(1)/T(5).
+     - ``comparator`` bench span_widening_pct, row comparator_span (at least 6%), the booster_phase
+       fault, timing sweep.
+   * - 32
+     - The C-DAC bench loaded the top plate with a 15 fF comparator stand-in. With the real comparator and
+       the 6 fF route the parasitic is 31 to 34 fF and the gain error 1.00 to 1.17 LSB against 1 LSB.
+     - serious
+     - None yet (a unit about 15% larger with the switch, settling and banks checked again, or a smaller
+       input pair).
+     - ``cdac`` bench with the real comparator, row gain_error.
+   * - 33
+     - At ss, -40 C and 1.32 V the comparator and C-DAC decks fail their operating point, because trim
+       capacitors behind open switches and the switch pumps float at DC.
+     - minor
+     - Both decks shunt every node with 10 Gohm, as the trim deck does.
+     - Crossings runs.
+   * - 34
+     - A straight line through the trim codes 0, 16 and 31 misses the trip points of the chosen code and
+       its neighbours by 2 to 5 mV, because the steps near code 16 are larger than the mean.
+     - minor
+     - The procedure confirms the model's code and one code on each side on transistors and keeps the
+       best, so the miss costs no offset.
+     - ``trim`` bench model_miss_mv at every corner and sample.
+   * - 35
+     - The switch pumps settle in about 12 clock periods at ss_cold, while conversion 1 starts after
+       four; on-resistance at 1.0 V input is 298 ohm at the sixth track against 226 ohm settled.
+     - minor
+     - None needed (under 450 ohm). The switch bench reads the sixth track, so its figure is the pessimistic
+       one and its hold margin the optimistic one.
+     - Characterisation of the model (switch deck), switch bench.
+   * - 36
+     - The model's sequencer switches in zero time apart from its delay cells, so the model's conversion is
+       about 10 ns short and its loop rests at level 1 at the slow corners, where the transistors dither
+       between levels 4 and 5.
+     - serious
+     - The sequencer's gate delays in the decision cycle are characterised on the synthesised netlist at
+       the corner and applied to the model.
+     - ``model`` bench levels, adc bench model step.
+   * - 37
+     - The planted noise slip (the input pair at a tenth of its width) raises the estimated noise from 0.22
+       to 0.39 mV and lowers the model's SNDR only to 59.9 dB. The row needs about 0.95 mV, four times the
+       design's noise, which no plausible single slip of the comparator that still decides reached.
+     - minor
+     - None; the fault stays listed as a miss.
+     - Faults check of the sign-off run.
+   * - 38
+     - The routed netlist of the logic adds buffers on cmp_p, cmp_n and ready_b inside the self-timed
+       decision cycle, which the whole-converter bench does not simulate.
+     - serious
+     - None yet (simulate the routed netlist, or keep those nets from repair).
+     - ``flow`` bench cell counts.

@@ -1,0 +1,85 @@
+Runs outside CI
+===============
+
+These runs take too long for CI or answer a question once. Each is a make target, and each result below
+names the commit of the tree it ran on and the day.
+
+First comparison on a fast ramp
+-------------------------------
+
+``make first_compare`` runs conversion 1 of the whole converter (transistors, the synthesised logic, the
+settings of the adc bench) with a differential ramp of 0.1 V/ns through mid-scale at 531.5 ns, inside the
+sampling switches' turn-off after the falling ck_sam edge at 530 ns. A top plate that still tracked while
+the comparator decides would move about 50 LSB a nanosecond. The bench reports when the comparator clock
+first rises after the sampling edge, how far the top-plate difference moves from then until an output
+rises, whether the decision agrees with the sign of the held difference, and the code against the held
+sample.
+
+Run on commit 85f92f8, 2026-12-24:
+
+=======  ==============  ================  ===========  =====  =======  =============
+Corner   Clock after     Decision          Held         Drift  Agrees   Code, held
+         sampling (ns)   (ns)              (mV)         (LSB)           code
+=======  ==============  ================  ===========  =====  =======  =============
+ss_cold  2.30            0.71              -215.9       0.43   yes      401, 401
+ss_hot   2.68            0.85              -230.6       0.43   yes      393, 393
+=======  ==============  ================  ===========  =====  =======  =============
+
+The first decision is taken on the held sample at both slow corners. The held difference lies 0.2 V
+below the ramp's zero because the plates lag the ramp by the tracking time constant (about 2 ns there).
+The 0.43 LSB that the difference moves during the decision is the comparator's kickback on the held
+plates.
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs each block bench at four corners that the signed-off five do not hold:
+slow and cold at 1.32 V (ss_cold_hv), fast and hot at 1.08 V (ff_hot_lv), slow and cold MOS with the
+best-case resistors and capacitors (ss_cold_bcs), and fast and hot MOS with the worst-case ones
+(ff_hot_wcs). Configuration benches/crossings.toml, run on commit 85f92f8 with the comparator and C-DAC
+decks as in e563eb1, 2026-12-24.
+
+=========================================  ==========  =========  ===========  ==========
+Figure (limit)                             ss_cold_hv  ff_hot_lv  ss_cold_bcs  ff_hot_wcs
+=========================================  ==========  =========  ===========  ==========
+Decision time, level 3 (2 ns)              1.18        0.83       1.20         0.79
+Span widening, level 1 to 5 (6%)           11.8        11.9       7.4          12.5
+Switch on-resistance (450 ohm)             144         312        362          213
+Largest hv device voltage (3.3 V)          3.01        2.55       2.41         2.98
+Largest lv device voltage (1.5 V)          1.448       1.195      1.210        1.432
+Gain error, 15 fF stand-in (1 LSB)         0.56        0.87       0.88         0.56
+Held margin after switch off (ns)          0.31        0.36       0.55         0.25
+Trimmed offset, level 1 and 5 (3 LSB)      0.20        0.52       0.27         0.48
+Trim range (30 mV)                         41.5        63.5       34.9         72.8
+Td (ns)                                    6.32        5.78       8.41         5.34
+=========================================  ==========  =========  ===========  ==========
+
+Every figure holds its limit at the crossings. Two decks did not run at first: the comparator and the
+C-DAC benches stopped at ss_cold_hv with "timestep too small" in the operating point, because the trim
+capacitors behind open switches and the switch pumps float at DC. Both decks now shunt every node with
+10 Gohm, as the trim deck already did, and both then ran at ss_cold_hv (the figures above). The gain
+error in this table still comes from the C-DAC bench's 15 fF comparator stand-in, which is now replaced
+(see below).
+
+Top-plate parasitic against the unit
+------------------------------------
+
+The C-DAC bench first loaded the top plate with a 15 fF stand-in for the comparator input. With the real
+comparator (in reset, trim code 16, level 1) and the macro's 6 fF top-plate route, the parasitic is
+31.5 fF at tt and 30.9 fF at ff_hot, and the gain error at 15/16 of full scale is 1.00 and 1.17 LSB,
+against the 1 LSB budget of the architecture's C-DAC section (run of the C-DAC bench on commit e563eb1
+with the deck of this commit, 2026-12-24). The characterisation of the model, which drives both plates
+in opposite phase, gives 33.7 fF at tt. The cure is a larger unit (c0 about 15% larger, which moves the
+switch's tracking time constant, the DAC settle and the bank sizing with it) or a smaller input pair;
+neither is made, and the row stands in the pending list.
+
+Mismatch run
+------------
+
+``make mismatch_adc`` runs the whole converter at typical on two mismatch samples (seed 4) at trim code
+16, searches the first sample's code on the model from the converter's offset, and runs both samples
+again at that code. The trim bench's samples come from a different netlist, so a trim sample and a
+whole-converter sample with the same seed need not be the same draw, and the code is found from the
+converter's own run.
+
+MISMATCH_RESULTS
