@@ -2,7 +2,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bootstrap_switch cdac dac_driver comparator booster sinker delay_line hold_detector settle_replica
-BENCHES := adc comparator trim stress logic
+BENCHES := adc comparator trim stress logic switch cdac model flow
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 PYTHON ?= python3
 BENCH ?= adc

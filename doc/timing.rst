@@ -138,3 +138,21 @@ slow corner's window T(3) - T(5) is therefore about 5 ns at ss_cold and 3.5 ns a
 spread of 1.1 to 1.5 ns between the two codes at the same level. At level 4 the fast code is in time and
 the slow code is late at both slow corners, so the level at which the loop settles depends on the codes
 being converted.
+
+Why the level moves T so little
+-------------------------------
+
+Two designs have been measured against the ratio. In the first cut, with delay cells in the decision
+cycle, eoc came 46.3, 46.5 and 46.2 ns after the sampling edge at levels 3, 2 and 1 at ss_cold, a ratio
+of about 1.0. The present design, with the replica settle stage on the DAC bank rails and the weights at
+0, 1, 2, 6 and 12% of VDD, gives 1.11 and 1.08 in the sweep above.
+
+The comparator accounts for part of the shortfall. At ss_cold and level 5 its booster rail droops under
+the first stage's current and lifts only after the decision, so while the comparator decides its span is
+only 7.5% of VDD wider than at level 1 (7.0% at ss_hot), against 12% static, and its decision time falls
+from 1.25 to 0.96 ns (1.24 to 1.06 ns at ss_hot). The replica settle stage shortens from 2.02 to 1.61 ns
+from level 1 to level 5 at ss_cold (characterisation of the model at ss_cold, 2026-12-24), while the
+sequencer's gates, about 1.2 ns of each cycle, do not move with the level. A booster whose charge holds
+the rail through the decision, or banks that fire ahead of the comparator clock, are the next steps. The
+comparator bench prints the span widening (span_widening_pct), and the project's row comparator_span
+holds it at no less than 6%.

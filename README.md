@@ -107,8 +107,19 @@ Run the tests and both sign-off configurations, as CI does:
 
     bash .ci/run
 
-`make test` runs the unit tests alone, `make bench BENCH=comparator CORNER=ss_cold` runs one bench at
-one corner, and `make timing` runs the conversion-timing sweep with the level held, outside CI.
+`make test` runs the unit tests alone, and `make bench BENCH=comparator CORNER=ss_cold` runs one bench at
+one corner. These targets run outside CI and record their results in the documents named:
+
+| Target | What it runs | Results in |
+|---|---|---|
+| `make timing` | the conversion-timing sweep with the level held | Timing sweep notes |
+| `make first_compare` | conversion 1 on a fast ramp at ss_cold and ss_hot | Runs outside CI |
+| `make crossings` | every block bench at the crossings of the supply, temperature and passive ranges | Runs outside CI |
+| `make mismatch_adc` | the whole converter at typical on a mismatch sample with its trim code | Runs outside CI |
+| `make flow` | the stock OpenROAD flow of the logic | the flow bench's figures |
+| `make linearity RUN=...` | full-scale DNL and INL of the model from each corner's parameters | datasheet |
+| `make datasheet_plots RUN=... RUN_NAME=...` | the datasheet's curves from a sign-off run | datasheet |
+
 `$PYTHON_EXE scripts/check_rules.py build/layout/booster.gds` measures the LU.b and wide-metal spacing
 rules on a drawn cell.
 
@@ -119,12 +130,14 @@ rules on a drawn cell.
 | design/xschem | leaf cells as xschem schematics and symbols |
 | design/spice | the levels above the leaf cells, and the macro `bresar` |
 | design/rtl | the sequencer and the level loop in SystemVerilog |
+| design/model | the real-number model of the analog part, one module a block |
+| flow | the OpenROAD flow configuration and constraints of the logic |
 | layout | the script that draws the core cells with the kit's PCells |
 | benches | ngspice decks and the commands that run and measure them |
 | measure | the measurements that the benches print as figures |
 | scripts | synthesis, netlist conversion, the own rule checks and the layout picture |
 | signoff | the sign-off configurations, the locked limits and the pending list |
-| doc | design review, design notes, timing notes and figures |
+| doc | datasheet, design review, design notes, timing notes, runs outside CI and figures |
 | tests | unit tests, with recorded and written inputs in tests/cases |
 
 ## Ports
