@@ -105,6 +105,7 @@ def main():
 
     # Characterise the blocks at the corner and run the model on the same stimulus
     try:
+        (folder / "characterise").mkdir(exist_ok=True)
         params = characterise(folder / "characterise", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                               os.environ, trim_code=trim_code(deck_text))
         write_params(folder / "model_params.txt", params)

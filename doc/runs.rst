@@ -82,4 +82,22 @@ again at that code. The trim bench's samples come from a different netlist, so a
 whole-converter sample with the same seed need not be the same draw, and the code is found from the
 converter's own run.
 
-MISMATCH_RESULTS
+Run on commit 85f92f8 with seed 4, 2026-12-24 (samples 40001 and 40002 of signoff's draw, Gear with
+0.1 ns steps as in that commit's adc bench):
+
+========================================  =============  =============
+Figure (conversions 21 to 32)             Sample 40001   Sample 40002
+========================================  =============  =============
+Offset at trim code 16 (LSB)              1.58           -0.42
+DC error, offset removed (LSB)            0.58           1.42
+Bits late                                 0              0
+Level after lock                          1              1
+Conversion from which the level holds     9              9
+Supply current (uA)                       135.0          134.9
+========================================  =============  =============
+
+For sample 40001 the model search on an offset of -3.09 mV at code 16 with 3.47 mV steps keeps code 16,
+because the offset is less than one step, so the run at code 16 is already the trimmed run and the
+second pass of the target repeats it. Both samples lock at level 1 from conversion 9 with every bit in
+time and a DC error within the 2 LSB of the specification. The model step of the bench did not run in
+these runs (its scratch folder was not made, since mended).
