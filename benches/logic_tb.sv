@@ -45,8 +45,17 @@ module logic_tb;
   real offset;
   real lsb;
   real settle_ns [1:5];
+  real settle_fall_ns [1:5];
   real tdec_ns [1:5];
   real tregen_ns [1:5];
+  real reset_ns;
+  real start_ns;
+  real decide_ns;
+  real command_ns;
+  real stop_ns;
+  real release_ns;
+  real arm_ns;
+  real eoc_ns;
 
   initial begin
     real c_total;
@@ -60,9 +69,18 @@ module logic_tb;
     lsb = vref * parameter_real("c_bit1_ff") / c_total;
     for (int n = 1; n <= 5; n++) begin
       settle_ns[n] = level_parameter("settle", n, "ns");
+      settle_fall_ns[n] = level_parameter("settle_fall", n, "ns");
       tdec_ns[n] = level_parameter("tdec", n, "ns");
       tregen_ns[n] = level_parameter("tregen", n, "ns");
     end
+    reset_ns = parameter_real("cmp_reset_ns");
+    start_ns = parameter_real("seq_start_ns");
+    decide_ns = parameter_real("seq_decide_ns");
+    command_ns = parameter_real("seq_command_ns");
+    stop_ns = parameter_real("seq_stop_ns");
+    release_ns = parameter_real("seq_release_ns");
+    arm_ns = parameter_real("seq_arm_ns");
+    eoc_ns = parameter_real("seq_eoc_ns");
   end
 
   integer failures = 0;
@@ -118,15 +136,18 @@ module logic_tb;
   endtask
 
   // Bounds of the conversion time at a level, from the model's equations:
-  // ten decisions between 2 V and 1 uV of input and nine settle cycles
+  // ten decisions between 2 V and 1 uV of input and nine settle cycles, each
+  // with the sequencer's delays around the replica's two edges
   function automatic real conversion_time(input integer number, input logic longest);
     real decision;
     real floor;
+    real cycle;
     decision = dut.comparator_core.tdec[number];
     floor = decision - dut.comparator_core.tregen[number] * $ln(2000.0);
     if (longest) decision = decision + dut.comparator_core.tregen[number] * $ln(1000.0);
     else decision = floor < DECISION_FLOOR_NS ? DECISION_FLOOR_NS : floor;
-    return hold + 10.0 * decision + 9.0 * (2.0 * settle_ns[number] + COMPARATOR_RESET_NS);
+    cycle = decide_ns + settle_ns[number] + stop_ns + reset_ns + release_ns + settle_fall_ns[number] + arm_ns;
+    return hold + start_ns + 10.0 * decision + 9.0 * cycle + eoc_ns;
   endfunction
 
   // Forced deoc for the edge-race case
@@ -266,28 +287,50 @@ module logic_tb;
       expect_true(cmp_p !== cmp_n, $sformatf("bit %0d decided with both comparator outputs %b", bit_index, cmp_p));
     end
     decisions = decisions + 1;
-    #0.05;
+    #(command_ns + 0.05);
     if (bit_index >= 1 && converting)
       expect_true(cmd_p_hi[bit_index] === !decided_code[bit_index] && cmd_n_lo[bit_index] === decided_code[bit_index] &&
                   cmd_p_lo[bit_index] === !decided_code[bit_index] && cmd_n_hi[bit_index] === decided_code[bit_index],
                   $sformatf("DAC commands of bit %0d not issued at the decision", bit_index));
   end
 
+  // Time the comparator clock. The bench's parameter set gives unequal
+  // delays to both replica edges and to the sequencer's paths, so a delay
+  // applied to the wrong edge fails these checks.
+  realtime clock_fall = 0.0;
+  integer  clock_falls = 0;
+
   always @(posedge cmp_clk) begin
+    real rearm;
+    real expected;
     window_rises = window_rises + 1;
     expect_true(track === 1'b0 && eoc === 1'b0, "cmp_clk rose while tracking or after eoc");
     if (window_rises == 1)
-      expect_true($realtime - track_fall >= hold - TOLERANCE,
+      expect_true($realtime - track_fall > hold + start_ns - TOLERANCE &&
+                  $realtime - track_fall < hold + start_ns + TOLERANCE,
                   $sformatf("first comparison %0.3f ns after track fell", $realtime - track_fall));
+    else if (clock_falls > 0) begin
+      rearm = $realtime - clock_fall;
+      expected = reset_ns + release_ns + settle_fall_ns[level_number(level)] + arm_ns;
+      expect_true(rearm > expected - TOLERANCE && rearm < expected + TOLERANCE,
+                  $sformatf("comparator clock low for %0.3f ns at level code %b, expected %0.3f ns", rearm, level,
+                            expected));
+    end
   end
 
-  always @(negedge cmp_clk) if (converting && en === 1'b1 && ck_sam === 1'b0 && eoc === 1'b0) begin
+  always @(negedge ck_sam) clock_falls = 0;
+
+  // The tenth decision stops the clock through the sequencer's own eoc,
+  // which comes before the eoc pin by the sequencer's delay
+  always @(negedge cmp_clk) if (converting && en === 1'b1 && ck_sam === 1'b0 && dut.sequencer_eoc === 1'b0) begin
     real settle;
     real expected;
     settle = $realtime - ready_rise;
-    expected = settle_ns[level_number(level)];
+    expected = decide_ns + settle_ns[level_number(level)] + stop_ns;
     expect_true(settle > expected - TOLERANCE && settle < expected + TOLERANCE,
                 $sformatf("DAC settle %0.3f ns at level code %b, expected %0.3f ns", settle, level, expected));
+    clock_fall = $realtime;
+    clock_falls = clock_falls + 1;
   end
 
   always @(posedge eoc) expect_true(decisions == 10, $sformatf("eoc rose after %0d decisions", decisions));

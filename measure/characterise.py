@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import adc
 from measure.waves import WaveError, crossings, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -582,9 +583,11 @@ def switch_figures(found, c_side):
 def settle_deck(header, netlist, vdd):
     control = ["set num_threads=1"]
     for level in LEVELS:
-        control.append(_level(level, vdd) + "tran 0.1n 9n\nlet vhalf = v(vdd)[0] / 2\n"
+        control.append(_level(level, vdd) + "tran 0.1n 13n\nlet vhalf = v(vdd)[0] / 2\n"
                        "meas tran settle trig v(settle_go) val=$&vhalf rise=1 targ v(settle_done) val=$&vhalf rise=1\n"
-                       f"echo \"char settle_l{level} = $&settle\"\ndestroy all")
+                       f"echo \"char settle_l{level} = $&settle\"\n"
+                       "meas tran fall trig v(settle_go) val=$&vhalf fall=1 targ v(settle_done) val=$&vhalf fall=1\n"
+                       f"echo \"char settle_fall_l{level} = $&fall\"\ndestroy all")
     return ("replica settle stage at each level\n" + includes(header, netlist, "dac_banks.spice", "cdac_side.spice")
             + """
 * supplies and level code
@@ -612,8 +615,9 @@ rtop_n top_n mid 100meg
 ctop_p top_p 0 20f
 ctop_n top_n 0 20f
 
-* start the replica 3 ns after the fire through the sequencer's buffer, stop gate as its load
-vgo go_source 0 pulse(0 {vdd} 5n 100p 100p 20n 40n)
+* start the replica 3 ns after the fire through the sequencer's buffer and stop it 4 ns later, stop gate
+* as its load
+vgo go_source 0 pulse(0 {vdd} 5n 100p 100p 4n 40n)
 xgo settle_go go_source vdd 0 sg13g2_buf_2
 xreplica settle_go settle_done vddb vssb vref vdd 0 settle_replica
 xstop stop track 0 0 settle_done vdd 0 sg13g2_or4_1
@@ -629,6 +633,280 @@ cwire_vssb vssb 0 20f
 
 .control
 """ + "\n\n".join(control) + "\n.endc\n.end\n")
+
+
+def settle_names():
+    return [f"settle{edge}_l{level}" for level in LEVELS for edge in ("", "_fall")]
+
+
+def settle_figures(found):
+    """Settle times of the replica (ns) at each level, for the rising and the falling edge of settle_go."""
+    for name, value in found.items():
+        if value <= 0:
+            raise CharacteriseError(f"the replica time {name} is not positive")
+    return {f"settle{edge}_L{level}_ns": found[f"settle{edge}_l{level}"] * 1e9 for level in LEVELS
+            for edge in ("", "_fall")}
+
+
+# Sequencer
+
+# One conversion of the sequencer on fixed input edges. en rises while ck_sam is high, ck_sam falls and
+# held rises. Each bit then runs the cycle that the comparator and the replica make in the macro, in two
+# steps: one comparator output rises, together with settle_done falling for the bit before, and
+# DECIDE_GAP later settle_done rises together with the output falling. The next bit follows SETTLE_GAP
+# later. Edges that come together drive separate paths of the sequencer, so each delay is still timed
+# from its own cause. DECIDE_GAP gives the comparator on the clock time to decide, so that its reset can
+# be timed.
+SEQUENCE_ENABLE = 0.5e-9
+SEQUENCE_SAMPLE = 1.5e-9
+SEQUENCE_HELD = 3.5e-9
+HELD_GAP = 1e-9
+DECIDE_GAP = 1.5e-9
+SETTLE_GAP = 1e-9
+SEQUENCE_TAIL = 3e-9
+SEQUENCE_EDGE = 100e-12
+SEQUENCE_STEP = 0.1e-9
+SEQUENCE_WAVE = "sequencer_wave.txt"
+SEQUENCE_PATH = ("xcontrol",)
+
+# Deciding output of bits 9 to 0, whose code the output registers must hold at the end, and the two DAC
+# commands that each decision moves
+SEQUENCE_SIDES = "pnpnpnpnpn"
+SEQUENCE_CODE = int(SEQUENCE_SIDES.replace("p", "1").replace("n", "0"), 2)
+COMMANDS = {"p": (("p_hi", "fall"), ("n_lo", "rise")), "n": (("p_lo", "rise"), ("n_hi", "fall"))}
+
+# Differential input of the comparator on the clock, which decides for load_p
+LOAD_INPUT = 0.1
+
+# Trigger and target of each delay, cmp standing for the output that decides the bit
+EDGES = {
+    "start": ("held", "rise", "cmp_clk", "rise"),
+    "decide": ("cmp", "rise", "settle_go", "rise"),
+    "release": ("cmp", "fall", "settle_go", "fall"),
+    "stop": ("settle_done", "rise", "cmp_clk", "fall"),
+    "reset": ("cmp_clk", "fall", "load_p", "fall"),
+    "arm": ("settle_done", "fall", "cmp_clk", "rise"),
+    "eoc": ("cmp", "rise", "eoc", "rise"),
+}
+
+# Rising edges in the whole run: cmp_clk and settle_go once a bit, eoc once
+SEQUENCE_RISES = {"v(cmp_clk)": 10, "v(settle_go)": 10, "v(eoc)": 1}
+
+
+def decided_at(bit):
+    """Time at which the comparator output of a bit rises (bit -1 stands for the rising ck_sam edge)."""
+    return SEQUENCE_HELD + HELD_GAP + (9 - bit) * (DECIDE_GAP + SETTLE_GAP)
+
+
+def _pwl(toggles, start, vdd):
+    """A source that starts at 0 or vdd and toggles at each given time with SEQUENCE_EDGE edges."""
+    points, level = [(0.0, start)], start
+    for when in sorted(toggles):
+        points += [(when, level), (when + SEQUENCE_EDGE, vdd - level)]
+        level = vdd - level
+    return "pwl(" + " ".join(f"{when * 1e9:.4g}n {value:g}" for when, value in points) + ")"
+
+
+def sequencer_sources(vdd):
+    """The input sources of the sequencer deck, by input."""
+    end = decided_at(-1)
+    toggles = {"p": [], "n": []}
+    for bit, side in zip(range(9, -1, -1), SEQUENCE_SIDES):
+        toggles[side] += [decided_at(bit), decided_at(bit) + DECIDE_GAP]
+    settle = [decided_at(bit) + DECIDE_GAP + offset for bit in range(9, -1, -1) for offset in (0, SETTLE_GAP)]
+    return {"ck_sam": _pwl([SEQUENCE_SAMPLE, end], vdd, vdd), "en": _pwl([SEQUENCE_ENABLE], 0, vdd),
+            "held": _pwl([SEQUENCE_HELD, end + SETTLE_GAP / 2], 0, vdd),
+            "cmp_p": _pwl(toggles["p"], 0, vdd), "cmp_n": _pwl(toggles["n"], 0, vdd),
+            "settle_done": _pwl(settle, 0, vdd), "deoc": "0"}
+
+
+def sequencer_names():
+    names = ["start", "eoc"] + [f"dout{bit}" for bit in range(9, -1, -1)]
+    for bit, side in zip(range(9, -1, -1), SEQUENCE_SIDES):
+        names += [f"decide_b{bit}", f"release_b{bit}"]
+        if bit:
+            names += [f"cmd_{command}{bit}" for command, _ in COMMANDS[side]]
+            names += [f"stop_b{bit}", f"reset_b{bit}", f"arm_b{bit}"]
+    return names
+
+
+def _edges(kind, output):
+    """Trigger and target of one delay of EDGES, with the deciding output in place of cmp."""
+    return tuple(output if part == "cmp" else part for part in EDGES[kind])
+
+
+def _delay(name, edges, after, half):
+    """A measure of one delay, looking from after on. Its result is named apart from the nets, because a
+    vector named after a net would hide the net's voltage."""
+    trigger, trigger_edge, target, target_edge = edges
+    return (f"meas tran delay_{name} trig v({trigger}) val={half:.6g} td={after * 1e9:.4g}n {trigger_edge}=1 "
+            f"targ v({target}) val={half:.6g} td={after * 1e9:.4g}n {target_edge}=1\n"
+            f"echo \"char {name} = $&delay_{name}\"")
+
+
+def sequencer_measures(vdd):
+    """Control lines that time every edge of the sequencer from the input edge that causes it, each from
+    half a gap before that edge, and read the output registers at the end."""
+    half, end = vdd / 2, decided_at(-1)
+    lines = [_delay("start", EDGES["start"], 0.0, half)]
+    for bit, side in zip(range(9, -1, -1), SEQUENCE_SIDES):
+        output = f"cmp_{side}"
+        decided = decided_at(bit) - SETTLE_GAP / 2
+        settled = decided + DECIDE_GAP
+        lines.append(_delay(f"decide_b{bit}", _edges("decide", output), decided, half))
+        lines.append(_delay(f"release_b{bit}", _edges("release", output), settled, half))
+        if not bit:
+            lines.append(_delay("eoc", _edges("eoc", output), decided, half))
+            continue
+        for command, edge in COMMANDS[side]:
+            lines.append(_delay(f"cmd_{command}{bit}", (output, "rise", f"cmd_{command}{bit}", edge), decided, half))
+        lines.append(_delay(f"stop_b{bit}", EDGES["stop"], settled, half))
+        lines.append(_delay(f"reset_b{bit}", EDGES["reset"], settled, half))
+        lines.append(_delay(f"arm_b{bit}", EDGES["arm"], decided_at(bit - 1) - SETTLE_GAP / 2, half))
+    for bit in range(9, -1, -1):
+        lines.append(f"meas tran value_dout{bit} find v(dout{bit}) at={(end + SEQUENCE_TAIL - 0.5e-9) * 1e9:.4g}n\n"
+                     f"echo \"char dout{bit} = $&value_dout{bit}\"")
+    return lines
+
+
+def sequencer_deck(header, netlist, vdd, saved=()):
+    """The synthesised sequencer on fixed input edges, its outputs on the blocks that they drive in the macro.
+    saved adds vectors to the waveform table, which holds the clock, cmp_clk, settle_go and eoc."""
+    stop = decided_at(-1) + SEQUENCE_TAIL
+    commands = {name: [f"cmd_{name}{bit}" for bit in range(9, 0, -1)] for name in ("p_hi", "p_lo", "n_hi", "n_lo")}
+    outputs = [f"dout{bit}" for bit in range(9, -1, -1)]
+    vectors = [f"v({name})" for name in ("ck_sam", "en", "held", "cmp_p", "cmp_n", "settle_done", "cmp_clk",
+                                         "settle_go", "eoc", "load_p", *sum(commands.values(), []), *outputs)]
+    wave = list(dict.fromkeys(["v(ck_sam)", *SEQUENCE_RISES, *saved]))
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               "save " + " ".join(dict.fromkeys([*vectors, *saved])),
+               f"tran 10p {stop * 1e9:.4g}n 0 {SEQUENCE_STEP * 1e9:.4g}n", f"wrdata {SEQUENCE_WAVE} " + " ".join(wave),
+               *sequencer_measures(vdd)]
+    drivers = "\n".join(f"v{name} {name}_source 0 {source}\nxdrive_{name} {name} {name}_source vdd 0 "
+                        f"{'sg13g2_buf_4' if name in ('ck_sam', 'en') else 'sg13g2_buf_1'}"
+                        for name, source in sequencer_sources(vdd).items())
+    gates = "\n".join(f"xset{k} set{k} vss in vdd vss sg13g2_nand2_1" for k in range(10))
+    loads = "\n".join(f"cload_{name} {name} 0 5f" for name in (*outputs, "eoc", "late", "level3", "level2", "level1",
+                                                                 "level0"))
+    return ("sequencer delays in the decision cycle\n"
+            + includes(header, netlist, "comparator_core.spice", "dac_banks.spice", "cdac_side.spice") + f"""
+* supplies and trim code 16
+vdd vdd 0 {{vdd}}
+vreference vref_source 0 {{vref}}
+rreference vref_source vref 1
+vt4 trim4 0 {{vdd}}
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+
+* inputs from sources with 100 ps edges through standard-cell buffers, ck_sam and en on wider ones for
+* their fan-out
+{drivers}
+
+* sequencer
+xcontrol ck_sam en cmp_p cmp_n deoc held settle_done cmp_clk settle_go track dac_fire
++ {' '.join(sum(commands.values(), []))}
++ {' '.join(outputs)} eoc late level3 level2 level1 level0 vdd 0 sar_control
+
+* comparator with its banks on the clock, deciding for load_p
+vtopp topp 0 {0.5 + LOAD_INPUT / 2:g}
+vtopn topn 0 {0.5 - LOAD_INPUT / 2:g}
+xcomparator topp topn cmp_clk load_p load_n trim4 trim3 trim2 trim1 trim0 level3 level2 level1 level0 vdd 0
++ comparator_core
+
+* its outputs on the gates that cmp_p and cmp_n drive in the sequencer
+.subckt comparator_load in vdd vss
+xready ready in vss vdd vss sg13g2_nor2_1
+{gates}
+.ends
+xload_p load_p vdd 0 comparator_load
+xload_n load_n vdd 0 comparator_load
+
+* both C-DAC sides with their drivers on the DAC bank rails
+xbanks vddb vssb dac_fire level3 level2 level1 level0 vdd 0 dac_banks
+xdac_p top_p {' '.join(commands['p_hi'])} {' '.join(commands['p_lo'])} vddb vssb vref 0 cdac_side
+xdac_n top_n {' '.join(commands['n_hi'])} {' '.join(commands['n_lo'])} vddb vssb vref 0 cdac_side
+vmid mid 0 0.5
+rtop_p top_p mid 100meg
+rtop_n top_n mid 100meg
+ctop_p top_p 0 20f
+ctop_n top_n 0 20f
+
+* replica on settle_go, its output on a stop gate
+xreplica settle_go replica_done vddb vssb vref vdd 0 settle_replica
+xstop replica_stop 0 0 0 replica_done vdd 0 sg13g2_or4_1
+
+* input inverter of each sampling switch on track, sized as in the switch, and the hold detector
+xswitch_p_up track_b_p track vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xswitch_p_down track_b_p track 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xswitch_n_up track_b_n track vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xswitch_n_down track_b_n track 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xhold sense track held_detector vdd 0 hold_detector
+
+* eoc on the delay line, whose output goes to a register input
+xdelay eoc deoc_line vdd 0 delay_line
+xdeoc_load deoc_q vdd deoc_line vdd vdd 0 sg13g2_dfrbpq_1
+
+* wire estimates as in the macro, and 5 fF on each output of the macro
+cwire_cmp_p cmp_p 0 3f
+cwire_cmp_n cmp_n 0 3f
+cwire_cmp_clk cmp_clk 0 3f
+cwire_held held 0 3f
+cwire_settle_go settle_go 0 5f
+cwire_settle_done settle_done 0 5f
+cwire_replica replica_done 0 5f
+cwire_vddb vddb 0 20f
+cwire_vssb vssb 0 20f
+cwire_sense sense 0 6f
+{loads}
+
+* Shunt the floating rails and top plates so that the operating point converges. Run at reltol 1e-3
+* with the step limited to 0.1 ns, as the whole-converter testbench does, which times the conversions
+* that the model is compared with. The register check fails a run in which a register is upset.
+.options rshunt=1e12 reltol=1e-3
+
+.control
+""" + "\n".join(control) + "\n.endc\n.end\n")
+
+
+def sequencer_figures(found, vdd):
+    """The sequencer's delays and the comparator reset (ns) from the sequencer deck's values (seconds, volts).
+
+    Each delay is the mean over the bits, which share one path for every delay but the DAC commands. The
+    command delay of a bit is the later of its two commands."""
+    code = 0
+    for bit in range(9, -1, -1):
+        value = found[f"dout{bit}"]
+        if abs(value - vdd / 2) < vdd / 4:
+            raise CharacteriseError(f"sequencer: dout{bit} ends at {value:.3g} V, neither low nor high")
+        code |= (value > vdd / 2) << bit
+    if code != SEQUENCE_CODE:
+        raise CharacteriseError(f"sequencer: the output registers hold code {code}, not {SEQUENCE_CODE}")
+    for name, value in found.items():
+        if not name.startswith("dout") and not 0 < value < SETTLE_GAP:
+            raise CharacteriseError(f"sequencer: {name} is {value * 1e9:.4g} ns, not within the "
+                                    f"{SETTLE_GAP * 1e9:g} ns before the next input edge")
+
+    def mean(prefix, bits):
+        return float(np.mean([found[f"{prefix}_b{bit}"] for bit in bits])) * 1e9
+
+    commands = [max(found[f"cmd_{command}{bit}"] for command, _ in COMMANDS[side])
+                for bit, side in zip(range(9, 0, -1), SEQUENCE_SIDES)]
+    return {"seq_start_ns": found["start"] * 1e9, "seq_decide_ns": mean("decide", range(10)),
+            "seq_command_ns": float(np.mean(commands)) * 1e9, "seq_stop_ns": mean("stop", range(1, 10)),
+            "seq_release_ns": mean("release", range(10)), "seq_arm_ns": mean("arm", range(1, 10)),
+            "seq_eoc_ns": found["eoc"] * 1e9, "cmp_reset_ns": mean("reset", range(1, 10))}
+
+
+def check_sequence(wave, vdd):
+    """Fail a run in which cmp_clk or settle_go rose other than once a bit, or eoc other than once."""
+    for name, count in SEQUENCE_RISES.items():
+        if name not in wave:
+            raise CharacteriseError(f"sequencer: the waveform table has no {name}")
+        rises = len(crossings(wave["time"], wave[name], vdd / 2))
+        if rises != count:
+            raise CharacteriseError(f"sequencer: {name} rose {rises} times, not {count}")
 
 
 # Delay line
@@ -666,8 +944,10 @@ def corner_values(corner_env):
 
 
 def characterise(folder, header, netlist, corner_env, trim_code=16):
-    """Run the block decks at the corner and return the model's parameters."""
+    """Run the block decks at the corner in folder, which is made when absent, and return the model's
+    parameters."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     params = corner_values(corner_env)
     if not 0 <= int(trim_code) <= 31 or int(trim_code) != trim_code:
         raise CharacteriseError(f"trim code {trim_code} is not one of 0 to 31")
@@ -710,16 +990,27 @@ def characterise(folder, header, netlist, corner_env, trim_code=16):
 
     # Replica settle stage and delay line
     log = run(folder, "settle", settle_deck(header, netlist, vdd))
-    found = figures(log, [f"settle_l{level}" for level in LEVELS], "settle")
-    for level in LEVELS:
-        if found[f"settle_l{level}"] <= 0:
-            raise CharacteriseError(f"the settle time at level {level} is not positive")
-        params[f"settle_L{level}_ns"] = found[f"settle_l{level}"] * 1e9
+    params.update(settle_figures(figures(log, settle_names(), "settle")))
     log = run(folder, "delay", delay_deck(header, netlist))
     found = figures(log, ["td"], "delay")
     if found["td"] <= 0:
         raise CharacteriseError("the delay-line delay is not positive")
     params["td_ns"] = found["td"] * 1e9
+
+    # Sequencer, with its flip-flops checked against their clock edges
+    try:
+        registers = adc.registers(sequencer_deck(header, netlist, vdd) + Path(netlist).read_text(),
+                                  stdcells().read_text(), path=SEQUENCE_PATH)
+    except (OSError, WaveError) as error:
+        raise CharacteriseError(f"sequencer: {error}") from None
+    log = run(folder, "sequencer", sequencer_deck(header, netlist, vdd, adc.saved_vectors(registers)))
+    params.update(sequencer_figures(figures(log, sequencer_names(), "sequencer"), vdd))
+    try:
+        wave = read_wrdata(Path(folder) / SEQUENCE_WAVE)
+        check_sequence(wave, vdd)
+        adc.check_registers(wave, registers, vdd)
+    except WaveError as error:
+        raise CharacteriseError(f"sequencer: {error}") from None
 
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime

@@ -12,6 +12,13 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "design" / "model"
 RTL = ROOT / "design" / "rtl"
 
+# Gate delays of the sequencer, each from the input edge that causes it: held rising to the first comparator
+# clock, a comparator output rising to settle_go rising and to its DAC commands, settle_done rising to the
+# comparator clock falling, the comparator output falling to settle_go falling, settle_done falling to the
+# comparator clock rising, and the tenth decision to eoc
+SEQUENCER_DELAYS = ["seq_start_ns", "seq_decide_ns", "seq_command_ns", "seq_stop_ns", "seq_release_ns", "seq_arm_ns",
+                    "seq_eoc_ns"]
+
 PARAM_NAMES = [
     "corner", "vdd_v", "vref_v", "temp_c", "trim_code",
     "tau_track_lo_ns", "tau_track_mid_ns", "tau_track_hi_ns", "hold_ns",
@@ -19,7 +26,10 @@ PARAM_NAMES = [
     "offset16_mv", "trim_step_mv", "noise_mv",
     *(f"tdec_L{level}_ns" for level in range(1, 6)),
     *(f"tregen_L{level}_ns" for level in range(1, 6)),
+    "cmp_reset_ns",
     *(f"settle_L{level}_ns" for level in range(1, 6)),
+    *(f"settle_fall_L{level}_ns" for level in range(1, 6)),
+    *SEQUENCER_DELAYS,
     "td_ns",
 ]
 
@@ -32,6 +42,9 @@ LOWER_BOUNDS = {
     **{f"tdec_L{level}_ns": (0.0, False) for level in range(1, 6)},
     **{f"tregen_L{level}_ns": (0.0, True) for level in range(1, 6)},
     **{f"settle_L{level}_ns": (0.0, False) for level in range(1, 6)},
+    **{f"settle_fall_L{level}_ns": (0.0, False) for level in range(1, 6)},
+    "cmp_reset_ns": (0.0, True),
+    **{name: (0.0, True) for name in SEQUENCER_DELAYS},
 }
 
 # Clocking of the adc deck: ck_sam rises at 0 and every 100 ns, high for 30 ns, and en rises at 450 ns,
@@ -49,8 +62,8 @@ SINE_STEP_NS = 0.5
 SINE_STEPS = 60
 
 SOURCES = [MODEL / "model_support.sv", RTL / "level_loop.sv", RTL / "sar_control.sv",
-           *(MODEL / f"{name}.sv" for name in ("sampler", "cdac", "comparator", "settle_replica", "hold_detector",
-                                               "delay_line", "bresar_model"))]
+           *(MODEL / f"{name}.sv" for name in ("edge_delay", "sampler", "cdac", "comparator", "settle_replica",
+                                               "hold_detector", "delay_line", "bresar_model"))]
 CONVERSION_LINE = re.compile(r"^conversion (\d+) code (\d+) level (\d) late ([01]) eoc_ns (\S+)$")
 
 
@@ -327,11 +340,11 @@ def run_model(params, inputs, folder, seed, trim_code=None):
     """Run the model of bresar on the inputs in folder and return its conversions.
 
     The clocking is that of the adc deck, and the comparator's trim pins carry trim_code (the parameter
-    file's when None). These are held fixed in the model: the sequencer's gates switch in zero time except
-    its delay cells (0.5 ns each), the comparator outputs fall 0.15 ns after its clock, a decision takes at
-    least 10 ps, the offset and its trim step are those of level 1 at every level, the replica and the delay
-    line delay both edges alike, the bottom plates settle at once, and each sampling switch holds the input
-    seen in the last 0.5 ns step of a sine.
+    file's when None). The sequencer's gate delays are applied on its pins. These are held fixed in the
+    model: its delay cells take 0.5 ns each, its own gates that register late and stop the comparator after
+    the tenth decision see eoc before its gate delay, a decision takes at least 10 ps, the offset and its
+    trim step are those of level 1 at every level, the delay line delays both edges alike, the bottom plates
+    settle at once, and each sampling switch holds the input seen in the last 0.5 ns step of a sine.
     """
     checked = plusargs(params, seed, trim_code)
     folder = Path(folder).resolve()

@@ -8,8 +8,9 @@ SOURCES = [ROOT / "design" / "model" / "model_support.sv", ROOT / "design" / "mo
            ROOT / "benches" / "trim_search_tb.sv"]
 CODES = 32
 
-# The search reads the model's mean decision, so its noise is off; decision times do not bear on it
-TIMING = {**{f"tdec_L{n}_ns": 1.0 for n in range(1, 6)}, **{f"tregen_L{n}_ns": 0.05 for n in range(1, 6)}}
+# The search reads the model's mean decision, so its noise is off; decision and reset times do not bear on it
+TIMING = {**{f"tdec_L{n}_ns": 1.0 for n in range(1, 6)}, **{f"tregen_L{n}_ns": 0.05 for n in range(1, 6)},
+          "cmp_reset_ns": 0.2}
 
 
 class SearchError(Exception):

@@ -1,6 +1,7 @@
 """Tests of the block characterisation on recorded and synthetic ngspice output."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -10,8 +11,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure import adc  # noqa: E402
 from measure import characterise as ch  # noqa: E402
-from measure.waves import read_wrdata  # noqa: E402
+from measure.waves import WaveError, crossings, read_wrdata  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 RECORDED = "characterise_ss_cold_{}"
@@ -31,6 +33,23 @@ def comparator_values(**changes):
         values[f"t_l{level}_neg_1mv"] = 1.0e-9
         values[f"t_l{level}_pos_100uv"] = 1.0e-9 + 30e-12 * math.log(10)
         values[f"t_l{level}_neg_100uv"] = 1.0e-9 + 30e-12 * math.log(10)
+    values.update(changes)
+    return values
+
+
+def sequencer_values(vdd=VDD, **changes):
+    """Sequencer deck values with known answers in seconds and volts: every delay of a kind alike except
+    where changed, the DAC commands of a p decision 0.30 and 0.20 ns, of an n decision 0.25 and 0.35 ns."""
+    kinds = {"decide": 0.40e-9, "release": 0.60e-9, "stop": 0.20e-9, "reset": 0.35e-9, "arm": 0.45e-9}
+    commands = {"p_hi": 0.30e-9, "n_lo": 0.20e-9, "p_lo": 0.25e-9, "n_hi": 0.35e-9}
+    values = {"start": 0.55e-9, "eoc": 0.42e-9}
+    for name in ch.sequencer_names():
+        if name.startswith("dout"):
+            values[name] = vdd if ch.SEQUENCE_SIDES[9 - int(name[4:])] == "p" else 0.0
+        elif name.startswith("cmd_"):
+            values[name] = commands[name[4:-1]]
+        elif name not in values:
+            values[name] = kinds[name.split("_b")[0]]
     values.update(changes)
     return values
 
@@ -70,10 +89,25 @@ def test_recorded_comparator():
 
 def test_recorded_settle_and_delay():
     print("reading the recorded ss_cold settle and delay runs")
-    settle = ch.figures(recorded("settle.log"), [f"settle_l{level}" for level in ch.LEVELS], "settle")
-    assert settle["settle_l1"] == pytest.approx(2.01793e-9)
-    assert settle["settle_l5"] == pytest.approx(1.60912e-9)
+    settle = ch.settle_figures(ch.figures(recorded("settle.log"), ch.settle_names(), "settle"))
+    assert settle["settle_L1_ns"] == pytest.approx(2.01874)
+    assert settle["settle_L5_ns"] == pytest.approx(1.60916)
+    assert settle["settle_fall_L1_ns"] == pytest.approx(1.02541)
+    assert settle["settle_fall_L5_ns"] == pytest.approx(0.872342)
     assert ch.figures(recorded("delay.log"), ["td"], "delay")["td"] == pytest.approx(10.0942e-9)
+
+
+def test_recorded_sequencer():
+    print("reading the recorded ss_cold sequencer run")
+    found = ch.sequencer_figures(ch.figures(recorded("sequencer.log"), ch.sequencer_names(), "sequencer"), VDD)
+    assert found["seq_start_ns"] == pytest.approx(0.602606)
+    assert found["seq_decide_ns"] == pytest.approx(0.4672074)
+    assert found["seq_command_ns"] == pytest.approx(0.3725127)
+    assert found["seq_stop_ns"] == pytest.approx(0.2378374)
+    assert found["seq_release_ns"] == pytest.approx(0.677584)
+    assert found["seq_arm_ns"] == pytest.approx(0.4723567)
+    assert found["seq_eoc_ns"] == pytest.approx(0.450404)
+    assert found["cmp_reset_ns"] == pytest.approx(0.4200944)
 
 
 def test_recorded_noise():
@@ -283,3 +317,161 @@ def test_wave_without_release_fails():
     del missing["v(xdut.vssc)"]
     with pytest.raises(ch.CharacteriseError):
         ch.integration_window(missing, decision(-1), VDD)
+
+
+# Replica and sequencer figures
+
+def test_settle_figures_keep_the_edges_apart():
+    print("checking that the rising and falling replica times go to their own parameters")
+    values = {f"settle_l{level}": (2.0 - 0.1 * level) * 1e-9 for level in ch.LEVELS}
+    values.update({f"settle_fall_l{level}": (1.0 - 0.05 * level) * 1e-9 for level in ch.LEVELS})
+    found = ch.settle_figures(values)
+    assert found["settle_L2_ns"] == pytest.approx(1.8)
+    assert found["settle_fall_L2_ns"] == pytest.approx(0.9)
+    with pytest.raises(ch.CharacteriseError):
+        ch.settle_figures(dict(values, settle_fall_l3=-0.9e-9))
+
+
+def test_sequencer_known_answers():
+    print("checking the sequencer delays on written values, one bit of each kind slower")
+    slow = {"decide_b5": 0.50e-9, "release_b0": 0.70e-9, "stop_b1": 0.29e-9, "reset_b9": 0.44e-9, "arm_b4": 0.54e-9}
+    found = ch.sequencer_figures(sequencer_values(**slow), VDD)
+    assert found["seq_start_ns"] == pytest.approx(0.55)
+    assert found["seq_decide_ns"] == pytest.approx(0.41)
+    assert found["seq_release_ns"] == pytest.approx(0.61)
+    assert found["seq_stop_ns"] == pytest.approx(0.21)
+    assert found["cmp_reset_ns"] == pytest.approx(0.36)
+    assert found["seq_arm_ns"] == pytest.approx(0.46)
+    assert found["seq_eoc_ns"] == pytest.approx(0.42)
+    assert found["seq_command_ns"] == pytest.approx((5 * 0.30 + 4 * 0.35) / 9)
+
+
+def test_sequencer_command_takes_the_later_of_both_orders():
+    print("checking that the later DAC command of each bit is taken, whichever it is")
+    swapped = {name: value for name, value in sequencer_values().items() if name.startswith("cmd_")}
+    for name in swapped:
+        swapped[name] = {"p_hi": 0.20e-9, "n_lo": 0.30e-9, "p_lo": 0.35e-9, "n_hi": 0.25e-9}[name[4:-1]]
+    found = ch.sequencer_figures(sequencer_values(**swapped), VDD)
+    assert found["seq_command_ns"] == pytest.approx((5 * 0.30 + 4 * 0.35) / 9)
+
+
+def test_sequencer_code_must_match():
+    print("checking that a wrong or undecided output code fails")
+    with pytest.raises(ch.CharacteriseError, match="code"):
+        ch.sequencer_figures(sequencer_values(dout0=VDD), VDD)
+    with pytest.raises(ch.CharacteriseError, match="neither"):
+        ch.sequencer_figures(sequencer_values(dout6=VDD / 2), VDD)
+
+
+@pytest.mark.parametrize("name, value", [("stop_b3", -0.1e-9), ("decide_b0", 0.0), ("arm_b7", 1.2e-9),
+                                         ("cmd_n_hi8", 1.0e-9)])
+def test_sequencer_delay_must_end_before_the_next_edge(name, value):
+    print(f"checking that {name} = {value * 1e9:g} ns fails")
+    with pytest.raises(ch.CharacteriseError, match=name):
+        ch.sequencer_figures(sequencer_values(**{name: value}), VDD)
+
+
+def test_sequencer_log_must_be_complete():
+    print("checking that a recorded log with a delay missing or garbled fails")
+    text = recorded("sequencer.log")
+    with pytest.raises(ch.CharacteriseError, match="arm_b4"):
+        ch.figures(text.replace("char arm_b4", "char arm_b"), ch.sequencer_names(), "sequencer")
+    with pytest.raises(ch.CharacteriseError):
+        ch.figures(text.replace("char release_b2 = ", "char release_b2 = x"), ch.sequencer_names(), "sequencer")
+
+
+def pwl_times(source, vdd, rising):
+    """Times at which a written pwl source crosses half supply in one direction."""
+    if not source.startswith("pwl("):
+        return np.array([])
+    words = source[4:-1].split()
+    times = np.array([float(word.rstrip("n")) * 1e-9 for word in words[0::2]])
+    return crossings(times, np.array([float(word) for word in words[1::2]]), vdd / 2, rising)
+
+
+def test_sequencer_measures_time_each_edge_from_its_cause():
+    print("checking the trigger, target and window of every measure of the sequencer deck")
+    expected = {"start": ("held", "rise", "cmp_clk", "rise"), "decide": ("cmp", "rise", "settle_go", "rise"),
+                "release": ("cmp", "fall", "settle_go", "fall"), "stop": ("settle_done", "rise", "cmp_clk", "fall"),
+                "reset": ("cmp_clk", "fall", "load_p", "fall"), "arm": ("settle_done", "fall", "cmp_clk", "rise"),
+                "eoc": ("cmp", "rise", "eoc", "rise"), "cmd_p_hi": ("cmp", "rise", "cmd_p_hi", "fall"),
+                "cmd_n_lo": ("cmp", "rise", "cmd_n_lo", "rise"), "cmd_p_lo": ("cmp", "rise", "cmd_p_lo", "rise"),
+                "cmd_n_hi": ("cmp", "rise", "cmd_n_hi", "fall")}
+    sources = ch.sequencer_sources(VDD)
+    pattern = re.compile(r"meas tran delay_(\w+) trig v\((\w+)\) val=\S+ td=(\S+)n (rise|fall)=1 "
+                         r"targ v\((\w+)\) val=\S+ td=(\S+)n (rise|fall)=1")
+    measured = set()
+    for line in ch.sequencer_measures(VDD):
+        match = pattern.match(line)
+        if not match:
+            continue
+        name, trigger, after, trigger_edge, target, target_after, target_edge = match.groups()
+        bit = int(name.rsplit("_b", 1)[1]) if "_b" in name else (int(name[-1]) if name.startswith("cmd_") else 0)
+        side = ch.SEQUENCE_SIDES[9 - bit]
+        kind = name.split("_b")[0] if "_b" in name else (name[:-1] if name.startswith("cmd_") else name)
+        want = tuple(f"cmp_{side}" if part == "cmp" else f"{part}{bit}" if part.startswith("cmd_") else part
+                     for part in expected[kind])
+        assert (trigger, trigger_edge, target, target_edge) == want, name
+        assert after == target_after, name
+        measured.add(name)
+
+        # The first trigger edge after the window opens is the input edge of this bit's step
+        if trigger in sources:
+            edges = pwl_times(sources[trigger], VDD, trigger_edge == "rise")
+            first = edges[edges > float(after) * 1e-9][0]
+            step = {"decide": ch.decided_at(bit), "eoc": ch.decided_at(bit), "release": ch.decided_at(bit) +
+                    ch.DECIDE_GAP, "stop": ch.decided_at(bit) + ch.DECIDE_GAP, "arm": ch.decided_at(bit - 1),
+                    "start": ch.SEQUENCE_HELD}.get(kind, ch.decided_at(bit))
+            assert first == pytest.approx(step + ch.SEQUENCE_EDGE / 2), name
+    assert measured == {name for name in ch.sequencer_names() if not name.startswith("dout")}
+
+
+def test_sequencer_sources_give_the_code():
+    print("checking that the written comparator outputs decide the deck's code, one output a bit")
+    sources = ch.sequencer_sources(VDD)
+    rises = {side: pwl_times(sources[f"cmp_{side}"], VDD, True) for side in "pn"}
+    assert len(rises["p"]) + len(rises["n"]) == 10
+    code = sum(1 << bit for bit in range(10) if ch.decided_at(bit) + ch.SEQUENCE_EDGE / 2 in
+               [pytest.approx(when) for when in rises["p"]])
+    assert code == ch.SEQUENCE_CODE == 682
+
+
+def sequence_wave(pulses=None, vdd=VDD):
+    """A run with cmp_clk and settle_go pulsing once a bit and eoc rising once, or the given pulse counts."""
+    pulses = dict({"v(cmp_clk)": 10, "v(settle_go)": 10, "v(eoc)": 1}, **(pulses or {}))
+    time = np.linspace(0, 40e-9, 4001)
+    wave = {"time": time, "v(ck_sam)": np.where(time < 2e-9, vdd, 0.0)}
+    for name, count in pulses.items():
+        if count is None:
+            continue
+        signal = np.zeros_like(time)
+        for k in range(count):
+            signal[(time > (5 + 3 * k) * 1e-9) & (time < (6 + 3 * k) * 1e-9)] = vdd
+        wave[name] = signal
+    return wave
+
+
+def test_check_sequence():
+    print("checking the edge counts of the sequencer run")
+    ch.check_sequence(sequence_wave(), VDD)
+    for pulses, message in (({"v(cmp_clk)": 11}, r"cmp_clk\) rose 11"), ({"v(settle_go)": 9}, r"settle_go\) rose 9"),
+                            ({"v(eoc)": 0}, r"eoc\) rose 0"), ({"v(eoc)": None}, r"no v\(eoc\)")):
+        with pytest.raises(ch.CharacteriseError, match=message):
+            ch.check_sequence(sequence_wave(pulses), VDD)
+
+
+def test_sequencer_registers_found_in_the_deck():
+    print("finding the flip-flops of a stand-in sequencer in the deck")
+    deck = ch.sequencer_deck("header.spice", "netlist.spice", VDD)
+    ports = re.search(r"(?ms)^xcontrol (.*?) sar_control$", deck)[1].replace("\n+", " ").split()
+    flops = "\n".join(f"x{name} {name} ck_sam d{name} en vdd vss sg13g2_dfrbpq_1" for name in
+                      [*(f"dout{bit}" for bit in range(9, -1, -1)), "late", "level3", "level2", "level1", "level0"])
+    standin = f".subckt sar_control {' '.join(ports[:-2])} vdd vss\n{flops}\nxstate state ck_update d en vdd vss " \
+              "sg13g2_dfrbpq_1\n.ends\n"
+    found = adc.registers(deck + standin, (CASES / "register_cells.spice").read_text(), path=ch.SEQUENCE_PATH)
+    vectors = adc.saved_vectors(found)
+    assert "v(dout9)" in vectors and "v(level0)" in vectors and "v(en)" in vectors
+    assert "v(xcontrol.state)" in vectors and "v(xcontrol.ck_update)" in vectors
+    assert len(found) == 16
+    with pytest.raises(WaveError):
+        adc.registers(deck, (CASES / "register_cells.spice").read_text(), path=ch.SEQUENCE_PATH)

@@ -39,10 +39,12 @@ def gained_code(differential, c_par_ff, offset_v=0.0):
 def test_read_ideal(ideal):
     print("reading the ideal parameter file")
     assert list(ideal) == model.PARAM_NAMES
-    assert len(model.PARAM_NAMES) == 38
+    assert len(model.PARAM_NAMES) == 51
     assert ideal["corner"] == "ideal"
     assert ideal["trim_code"] == 16
     assert ideal["c_bit9_ff"] == pytest.approx(256 * UNIT_FF)
+    assert ideal["settle_fall_L3_ns"] == 0.48
+    assert ideal["seq_release_ns"] == 0.35
     assert ideal["td_ns"] == 6.0
 
 
@@ -77,6 +79,10 @@ def edited(text, name, line):
     ("trim_code", "trim_code 16.5", "trim_code"),
     ("c_bit4_ff", "c_bit4_ff -121.6", "out of range"),
     ("tau_track_mid_ns", "tau_track_mid_ns 0", "out of range"),
+    ("seq_arm_ns", None, "missing"),
+    ("seq_stop_ns", "seq_stop_ns -0.1", "out of range"),
+    ("settle_fall_L2_ns", "settle_fall_L2_ns 0", "out of range"),
+    ("cmp_reset_ns", "cmp_reset_ns fast", "not a number"),
 ])
 def test_bad_file(tmp_path, name, line, message):
     print(f"reading a file with {name} changed to {line!r}")
@@ -117,7 +123,10 @@ def test_simulator_needs_every_parameter(ideal, tmp_path):
     for changed, message in (([a for a in arguments if not a.startswith("+settle_L4_ns=")], "settle_L4_ns is missing"),
                              ([a if not a.startswith("+c_par_ff=") else "+c_par_ff=wide" for a in arguments],
                               "c_par_ff does not parse"),
-                             ([a for a in arguments if not a.startswith("+corner=")], "corner is missing")):
+                             ([a for a in arguments if not a.startswith("+corner=")], "corner is missing"),
+                             ([a for a in arguments if not a.startswith("+seq_eoc_ns=")], "seq_eoc_ns is missing"),
+                             ([a if not a.startswith("+settle_fall_L2_ns=") else "+settle_fall_L2_ns=slow"
+                               for a in arguments], "settle_fall_L2_ns does not parse")):
         result = subprocess.run(["vvp", "-n", "model_run.vvp", *changed], cwd=tmp_path, capture_output=True, text=True)
         assert result.returncode != 0
         assert message in result.stdout + result.stderr
@@ -188,8 +197,11 @@ def tracked_codes(params, codes):
     """Codes of alternating inputs with the tracking of each side followed step by step.
 
     Tracking starts at the rising edge with the top plates near 0.5 V and the DAC still set, the DAC
-    resets 0.5 ns later (one delay cell), and the new input arrives 1 ns after the edge.
+    resets one delay cell (0.5 ns) and the sequencer's command delay later, and the new input arrives 1 ns
+    after the edge.
     """
+    reset = 0.5 + params["seq_command_ns"]
+
     def tau(v):
         x = 2 * v - 1
         lo, mid, hi = (params[f"tau_track_{name}_ns"] for name in ("lo", "mid", "hi"))
@@ -197,8 +209,8 @@ def tracked_codes(params, codes):
 
     def side(before, after, charge):
         dac = 0.5 - charge
-        top = before + (0.5 - before) * math.exp(-0.5 / tau(before))
-        charge = before + (top - dac - before) * math.exp(-0.5 / tau(before))
+        top = before + (0.5 - before) * math.exp(-reset / tau(before))
+        charge = before + (top - dac - before) * math.exp(-(1.0 - reset) / tau(before))
         return after + (charge - after) * math.exp(-29.0 / tau(after))
 
     inputs = [(code + 0.5 - 512) * LSB for code in codes]
@@ -257,13 +269,58 @@ def test_slow_level_unused(ideal, tmp_path):
     assert max(conversion.level for conversion in found) == 3
 
 
+def cycle(params, level):
+    """The model's decision cycle at a level without the decision: the sequencer's delays around both edges
+    of the replica and the comparator reset."""
+    return (params["seq_decide_ns"] + params[f"settle_L{level}_ns"] + params["seq_stop_ns"] + params["cmp_reset_ns"]
+            + params["seq_release_ns"] + params[f"settle_fall_L{level}_ns"] + params["seq_arm_ns"])
+
+
 def test_conversion_time(ideal, tmp_path):
     print("timing a conversion against the model's equations")
     found = model.run_model(ideal, centres([512]), tmp_path, 1)
-    settle = 9 * (2 * ideal["settle_L3_ns"] + 0.15)
-    fastest = ideal["hold_ns"] + 10 * (ideal["tdec_L3_ns"] - ideal["tregen_L3_ns"] * math.log(1000)) + settle
-    slowest = ideal["hold_ns"] + 10 * ideal["tdec_L3_ns"] + settle
+    fixed = ideal["hold_ns"] + ideal["seq_start_ns"] + 9 * cycle(ideal, 3) + ideal["seq_eoc_ns"]
+    fastest = fixed + 10 * (ideal["tdec_L3_ns"] - ideal["tregen_L3_ns"] * math.log(1000))
+    slowest = fixed + 10 * ideal["tdec_L3_ns"]
     assert fastest < found[0].eoc_ns < slowest
+
+
+@pytest.mark.parametrize("name", [None, "seq_start_ns", "seq_decide_ns", "seq_stop_ns", "seq_release_ns", "seq_arm_ns",
+                                  "seq_eoc_ns", "cmp_reset_ns", "settle_fall_L3_ns", "seq_command_ns"])
+def test_conversion_time_exact(ideal, tmp_path, name):
+    print(f"timing a conversion with decisions of exactly tdec, {name or 'no delay'} doubled")
+    params = dict(ideal, **{f"tregen_L{level}_ns": 0.0 for level in range(1, 6)})
+    if name:
+        params[name] *= 2
+    found = model.run_model(params, centres([341]), tmp_path, 1)
+    expected = (params["hold_ns"] + params["seq_start_ns"] + 10 * params["tdec_L3_ns"] + 9 * cycle(params, 3)
+                + params["seq_eoc_ns"])
+    assert found[0].eoc_ns == pytest.approx(expected, abs=2e-3)
+
+
+def test_decision_cycle(ideal, tmp_path):
+    print("timing each comparator clock edge of one conversion against the sequencer's delays")
+    params = dict(ideal, **{f"tregen_L{level}_ns": 0.0 for level in range(1, 6)})
+    sources = [*model.SOURCES, CASES / "model_cycle_tb.sv", *model.kit_sources()]
+    model.run(["iverilog", "-g2012", "-gspecify", "-s", "model_cycle_tb", "-o", "cycle.vvp", *map(str, sources)],
+              tmp_path, "iverilog.log")
+    output = model.run(["vvp", "-n", "cycle.vvp", *model.plusargs(params, 1)], tmp_path, "cycle.log")
+    events = [(line.split()[0], float(line.split()[1])) for line in output.splitlines()
+              if line.split()[:1] in (["rise"], ["fall"], ["eoc"])]
+
+    # Rising clock, decision and settle wait, then the reset and the replica's return, ten times
+    clock = params["hold_ns"] + params["seq_start_ns"]
+    high = params["tdec_L3_ns"] + params["seq_decide_ns"] + params["settle_L3_ns"] + params["seq_stop_ns"]
+    low = params["cmp_reset_ns"] + params["seq_release_ns"] + params["settle_fall_L3_ns"] + params["seq_arm_ns"]
+    expected = []
+    for bit in range(10):
+        expected.append(("rise", clock))
+        if bit < 9:
+            expected.append(("fall", clock + high))
+            clock += high + low
+    expected.append(("eoc", clock + params["tdec_L3_ns"] + params["seq_eoc_ns"]))
+    assert [kind for kind, _ in events] == [kind for kind, _ in expected]
+    assert [when for _, when in events] == pytest.approx([when for _, when in expected], abs=2e-3)
 
 
 # Noise and the sine

@@ -21,6 +21,7 @@ module comparator #(
   real noise;
   real tdec [1:5];
   real tregen [1:5];
+  real reset_time;
   longint unsigned key;
   longint unsigned draws = 0;
 
@@ -28,6 +29,7 @@ module comparator #(
     offset16 = 1e-3 * parameter_real("offset16_mv");
     trim_step = 1e-3 * parameter_real("trim_step_mv");
     noise = 1e-3 * parameter_real("noise_mv");
+    reset_time = parameter_real("cmp_reset_ns");
     for (int n = 1; n <= 5; n++) begin
       tdec[n] = level_parameter("tdec", n, "ns");
       tregen[n] = level_parameter("tregen", n, "ns");
@@ -71,8 +73,8 @@ module comparator #(
 
   // Reset both outputs after the clock falls
   always @(negedge clk) begin
-    outp <= #(COMPARATOR_RESET_NS) 1'b0;
-    outn <= #(COMPARATOR_RESET_NS) 1'b0;
+    outp <= #(reset_time) 1'b0;
+    outn <= #(reset_time) 1'b0;
   end
 
 endmodule

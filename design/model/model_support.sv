@@ -5,7 +5,6 @@
 package model_support;
 
   // Values held fixed in the model
-  localparam real COMPARATOR_RESET_NS = 0.15;
   localparam real DECISION_FLOOR_NS = 0.01;
   localparam real DELAY_CELL_NS = 0.5;
   localparam real BOLTZMANN = 1.380649e-23;
@@ -56,9 +55,18 @@ package model_support;
       void'(level_parameter("tdec", level, "ns"));
       void'(level_parameter("tregen", level, "ns"));
       void'(level_parameter("settle", level, "ns"));
+      void'(level_parameter("settle_fall", level, "ns"));
     end
+    void'(parameter_real("cmp_reset_ns"));
+    void'(parameter_real("seq_start_ns"));
+    void'(parameter_real("seq_decide_ns"));
+    void'(parameter_real("seq_command_ns"));
+    void'(parameter_real("seq_stop_ns"));
+    void'(parameter_real("seq_release_ns"));
+    void'(parameter_real("seq_arm_ns"));
+    void'(parameter_real("seq_eoc_ns"));
     void'(parameter_real("td_ns"));
-    return 38;
+    return 51;
   endfunction
 
   // Seed of the run's random draws

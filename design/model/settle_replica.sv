@@ -5,19 +5,33 @@
 module settle_replica (
   input  logic       go,
   input  logic [3:0] level,
-  output logic       done
+  output wire        done
 );
 
   import model_support::*;
 
   real settle [1:5];
+  real settle_fall [1:5];
+  real rise;
+  real fall;
+
+  task automatic select();
+    rise = settle[level_number(level)];
+    fall = settle_fall[level_number(level)];
+  endtask
 
   initial begin
-    for (int n = 1; n <= 5; n++) settle[n] = level_parameter("settle", n, "ns");
-    done = 1'b0;
+    for (int n = 1; n <= 5; n++) begin
+      settle[n] = level_parameter("settle", n, "ns");
+      settle_fall[n] = level_parameter("settle_fall", n, "ns");
+    end
+    select();
   end
 
-  // Follow go after the settle time of the level, on both edges
-  always @(go) done <= #(settle[level_number(level)]) go;
+  // Take the settle times of the present level
+  always @(level) select();
+
+  // Follow go after the settle time of its edge
+  edge_delay ramp (.a(go), .rise(rise), .fall(fall), .y(done));
 
 endmodule
