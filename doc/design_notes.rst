@@ -228,3 +228,31 @@ the first stage's charge with less droop, or a bank that fires ahead of the comp
 made yet. The comparator bench now prints this widening (span_widening_pct) and the project's row
 comparator_span holds it at no less than 6%, half the static figure, which also catches a booster bank
 driven from the wrong phase (4.8% at ss_hot with the planted fault).
+
+CPU time of the whole-converter run
+-----------------------------------
+
+In the clean CI run of commit 0e66dfb each adc corner took 3,270 to 3,633 CPU seconds with eight runs
+sharing the machine, against the 28 CPU-minutes a corner of the architecture's Simulation cost section.
+Three settings were tried on a 910 ns copy of that run at typical (pump start-up and four conversions),
+each beside four to six other simulations on this machine, so the times compare with one another and not
+with the budget:
+
+===================================  ==========  ====================================================
+Setting                              CPU s       Outcome
+===================================  ==========  ====================================================
+Gear, reltol 1e-3, 0.1 ns steps      663         reference: codes 596, 427, 987, 36, registers held
+Gear, reltol 1e-3, 0.2 ns steps      (stopped)   "timestep too small" at node vref at 848.7 ns
+Trapezoidal, reltol 1e-3, 0.1 ns     558         same codes, registers held
+Trapezoidal, reltol 2e-3, 0.1 ns     436         same codes, registers held
+Trapezoidal, reltol 1e-3, 0.2 ns     378         same codes, registers held
+===================================  ==========  ====================================================
+
+The fastest setting did not hold on whole runs. With the trapezoidal rule and 0.2 ns steps the adc
+bench stopped with "timestep too small" at node vref at 944 ns at tt and at 1,735 ns at ff_hot, and with
+100 pF added on the vref pin it still stopped at 941 ns at ff_hot (signoff sim of the adc bench, all five
+corners, 2026-12-24; the runs at the other corners were ended before they finished). The stop always
+names vref, where the 1 ohm source meets the bottom plates that the L-inverters switch onto it. The adc
+bench therefore keeps Gear with 0.1 ns steps, the setting under which the clean CI runs completed at every
+corner, and the budget stays missed after these three attempts. CI took 59 minutes on this eight-core
+machine with that setting, inside the 90 minutes that then apply.

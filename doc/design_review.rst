@@ -294,8 +294,10 @@ of the model and in the flow of the logic. Those without a fix stand in the pend
        about 10 ns short and its loop rests at level 1 at the slow corners, where the transistors dither
        between levels 4 and 5.
      - serious
-     - The sequencer's gate delays in the decision cycle are characterised on the synthesised netlist at
-       the corner and applied to the model.
+     - The sequencer's gate delays in the decision cycle, the replica's falling edge and the comparator
+       reset are characterised on the synthesised netlist at the corner and applied to the model. Its T(1)
+       now lies within about 1 ns of the transistors', but T(5) is still 1.8 to 2.7 ns short, so its loop
+       settles on levels 3 and 4 at ss_cold and 2 and 3 at ss_hot, one level below the transistors.
      - ``model`` bench levels, adc bench model step.
    * - 37
      - The planted noise slip (the input pair at a tenth of its width) raises the estimated noise from 0.22
