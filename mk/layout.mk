@@ -1,5 +1,5 @@
 # Core cell layouts
-LAYOUT_CELLS := booster sinker
+LAYOUT_CELLS := booster sinker comparator delay_line
 PYTHON_EXE ?= python3
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
