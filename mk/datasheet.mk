@@ -5,7 +5,7 @@ DATASHEET_PACKAGES := matplotlib==3.11.2 numpy==2.4.6
 LINEARITY_DIR := build/linearity
 PLOTS ?=
 
-.PHONY: linearity datasheet_plots datasheet_run
+.PHONY: linearity datasheet_plots datasheet_run spectrum
 
 # Make the plotting environment once
 $(DATASHEET_VENV)/installed: mk/datasheet.mk
@@ -31,3 +31,9 @@ datasheet_plots: datasheet_run $(DATASHEET_VENV)/installed
 	@test -n "$(RUN_NAME)" || { echo "set RUN_NAME to how the figures name the run"; exit 2; }
 	$(DATASHEET_PYTHON) scripts/datasheet_plots.py $(RUN) --run-name "$(RUN_NAME)" --linearity $(LINEARITY_DIR) \
 	  $(if $(PLOTS),--plots $(PLOTS))
+
+# Run a long near-Nyquist record of the model with the model bench's parameters of each corner
+spectrum: datasheet_run
+	@test -n "$(wildcard $(RUN)/model/*/model_params.txt)" || \
+	  { echo "spectrum: no model_params.txt in $(RUN)/model/CORNER, so the model bench has not run there"; exit 1; }
+	$(PYTHON) scripts/long_spectrum.py --out build/spectrum $(sort $(wildcard $(RUN)/model/*/model_params.txt))

@@ -118,6 +118,7 @@ one corner. These targets run outside CI and record their results in the documen
 | `make mismatch_adc` | the whole converter at typical on a mismatch sample with its trim code | Runs outside CI |
 | `make flow` | the stock OpenROAD flow of the logic | the flow bench's figures |
 | `make linearity RUN=...` | full-scale DNL and INL of the model from each corner's parameters | datasheet |
+| `make spectrum RUN=...` | a 16,384-conversion near-Nyquist record of the model at each corner | datasheet |
 | `make datasheet_plots RUN=... RUN_NAME=...` | the datasheet's curves from a sign-off run | datasheet |
 
 `$PYTHON_EXE scripts/check_rules.py build/layout/booster.gds` measures the LU.b and wide-metal spacing
