@@ -26,20 +26,29 @@ Every block is drawn as a schematic, and the whole converter is simulated with e
 the sequencer as transistors. The sequencer starts each conversion when a hold detector sees both
 sampling switches off, and times each DAC step on a replica driver stage on the DAC bank rails. The
 level loop updates its level before the next sampling edge and holds a pair of levels once it has
-reversed twice between them, and its self-checking logic bench passes. The adc bench runs at reltol 1e-3
-with the step limited to 0.1 ns, and a register check fails any run in which a flip-flop output moves
-away from its clock edge.
+reversed twice between them. The adc bench runs at reltol 1e-3 with the step limited to 0.1 ns, and a
+register check fails any run in which a flip-flop output moves away from its clock edge.
 
-In the clean CI run every corner converted all 32 conversions with every bit in time, DC errors of
-0.83 to 1.25 LSB, and the loop settled by conversion 9: typical and fast rest at level 1, and both slow
-corners dither between levels 4 and 5, so the level gap is 3 at each temperature end.
+In the clean CI run of commit c0daa5d (2026-12-24, 4,079 s wall on eight cores) every corner converted
+all 32 conversions with every bit in time and DC errors of 0.83 to 1.25 LSB; typical and fast rest at
+level 1 and both slow corners dither between levels 4 and 5. The model's SNDR is 60.3 to 61.1 dB and its
+codes agree with the transistors within 1 LSB at every corner. signoff/core.toml ended SIGNOFF PASS and
+signoff/bresar.toml SIGNOFF OPEN, failing only on the gain error and the noise fault, both pending.
 
-What does not work yet: the timing sweep with the level held (see the timing notes) shows T(1)/T(5) of
-only 1.11 at ss_cold and 1.08 at ss_hot against 1.2, and T(3) + Td at ss_hot 0.6 ns short of 71 ns. Each
-adc corner costs about an hour of CPU, twice its budget. The booster and sinker are drawn and pass DRC
-and LVS, while the comparator and delay line are not drawn yet. The real-number model, the trim
-procedure on it, the logic's place and route, the datasheet and three of the four planted faults are not
-built. Every open item is listed in `signoff/pending`, which CI prints.
+The comparator, booster, sinker and delay line are drawn by one KLayout script and pass DRC, LVS and
+extraction in the core configuration, where the extracted comparator decides in 1.66 and 1.72 ns at
+ss_cold and ss_hot against the 2 ns limit. The whole converter still simulates the comparator and delay
+line from their schematics, because drawn they add about 5 ns to a slow-corner conversion, which would
+make level 5 late there. A real-number model of the analog part, with its parameters characterised on
+transistors at each corner, runs the SNDR row, the trim search and the long records, and the logic
+bench runs the sequencer's RTL around it. The logic goes through the stock OpenROAD flow with no
+violation and positive slack at the slow and fast corners.
+
+What does not work: the gain error at 15/16 of full scale is up to 1.21 LSB against 1, the level moves
+the conversion time less than the architecture plans (T(1)/T(5) of 1.11 and 1.08 at the slow corners),
+the planted noise fault does not bring the SNDR below its limit, each adc corner costs about an hour of
+CPU, and the raw comparator offset sigma is 4.29 mV against 4 mV. Every open item is listed in
+`signoff/pending`, which CI prints. The datasheet is doc/datasheet.rst.
 
 ## Results
 
