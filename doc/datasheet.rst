@@ -138,21 +138,15 @@ Each curve is drawn by ``scripts/datasheet_plots.py`` from the run named under i
 
 .. figure:: figures/locked_level.png
 
-   Level against conversion number from wake-up at each corner (schematic, RUN_NAME).
+   Level against conversion number from wake-up at each corner (schematic, CI run of commit 0e66dfb).
 
 .. figure:: figures/trim_offset.png
 
    Comparator offset of each mismatch sample before trim (code 16, 1.2 V, 27 C) and after trim at the
-   corner's supply and temperature, levels 1 and 5 (schematic, RUN_NAME).
+   corner's supply and temperature, levels 1 and 5 (schematic, CI run of commit 0e66dfb).
 
-.. figure:: figures/model_spectrum.png
-
-   Spectrum of the model's 2,048-conversion near-Nyquist record at the worst corner, comparator noise
-   estimated from .noise (model, RUN_NAME).
-
-.. figure:: figures/linearity.png
-
-   DNL and INL of the model from a slow ramp at every corner (model, parameters of RUN_NAME).
+The model's spectrum and its DNL and INL are not drawn yet: run ``make linearity`` and ``make
+datasheet_plots`` on a run folder that holds the model bench.
 
 .. figure:: figures/core_layout.png
 
