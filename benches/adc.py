@@ -62,20 +62,28 @@ def main():
             print(f"adc: {error}", file=sys.stderr)
             return 1
 
-    # Find the registers to check
+    # Find the flip-flops and latches left in transistors
     try:
-        registers = run.logic_registers(DECK, deck_text)
+        registers, latches = run.sequencer_checks(DECK, deck_text)
     except (OSError, WaveError) as error:
         print(f"adc: {error}", file=sys.stderr)
         return 1
-    print(f"adc: checking {len(registers)} register outputs against their clock edges", flush=True)
+    print(f"adc: checking {len(registers)} register outputs against their clock edges and {len(latches)} latch "
+          f"outputs against their set and reset", flush=True)
+
+    # Load the registers into d_cosim with the Liberty's delays at the corner
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    try:
+        models = run.register_models(corner)
+    except WaveError as error:
+        print(f"adc: {error}", file=sys.stderr)
+        return 1
 
     # Simulate
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
     print(f"adc: simulating {adc.CONVERSIONS} conversions at {corner}", flush=True)
     try:
-        body = run.save_also(deck_text.split("\n", 1)[1], adc.saved_vectors(registers), WAVE, DECK)
-        cpu = run.run_deck(folder, "adc_run", f"bresar whole converter at {corner}", body)
+        body = run.save_also(deck_text.split("\n", 1)[1], adc.saved_vectors(registers + latches), WAVE, DECK)
+        cpu = run.run_deck(folder, "adc_run", f"bresar whole converter at {corner}", models + body)
     except (OSError, WaveError) as error:
         print(f"adc: {error}", file=sys.stderr)
         return 1
@@ -90,6 +98,7 @@ def main():
     try:
         wave = read_wrdata(folder / WAVE)
         adc.check_registers(wave, registers, vdd)
+        adc.check_latches(wave, latches, vdd)
         found = adc.conversions(wave, vdd, vref, stimulus(deck_text, vref), ENABLE_TIME)
     except WaveError as error:
         print(f"adc: {error}", file=sys.stderr)

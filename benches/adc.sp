@@ -3,6 +3,7 @@ bresar whole converter at one corner
 .include ../design/spice/cdac_side.spice
 .include ../design/spice/dac_banks.spice
 .include ../design/spice/comparator_core.spice
+.include ../design/spice/sar_registers.spice
 
 * Stimulus codes
 * Each conversion samples an input 0.37 LSB above the lower transition of its code. Conversions 21 to 32
@@ -130,16 +131,19 @@ cload_level0 level0 0 5f
 * point fails without a path to ground. The added leakage is 1 pA per volt.
 * Relax reltol to the SPICE default of 1e-3 for this run alone: at 1e-4 the 32 conversions take
 * about twice the CPU time, and 1e-3 of the 0.5 V top plate is a quarter of an LSB. The charge
-* check of the step control does not see standard-cell nodes of about 1 fF, and steps of 0.44 ns
-* upset a flip-flop at this reltol, so the step is limited to 0.1 ns below. The bench's register
-* check fails any run in which a register still changes away from its clock edge.
+* check of the step control does not see standard-cell nodes of about 1 fF, and long steps upset
+* latches at this reltol, so the step is limited below. The bench's latch check fails any run in which
+* a decision latch changes without its set or reset.
 .options rshunt=1e12 reltol=1e-3
 
 .control
 set num_threads=1
+* Keep trtol at 7: the d_cosim registers would otherwise lower it to 1 for the whole circuit
+set xtrtol=7
 save v(ck_sam) v(xadc.cmp_p) v(xadc.cmp_n) v(eoc) v(late) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(level3) v(level2) v(level1) v(level0) vsupply#branch
-* Print at 0.5 ns and limit the step to 0.1 ns
-tran 0.5n 3710n 0 0.1n
+* Print at 0.5 ns and limit the step to 0.05 ns, which a moving input needs (at 0.1 ns a ramp stopped
+* with timestep too small on a rising ck_sam edge)
+tran 0.5n 3710n 0 0.05n
 meas tran supply_avg avg vsupply#branch from=2500n to=3700n
 set wr_singlescale
 set wr_vecnames

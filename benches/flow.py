@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 LOGIC = ROOT / "build" / "logic"
-RTL = [ROOT / "design" / "rtl" / name for name in ("level_loop.sv", "sar_control.sv")]
+RTL = [ROOT / "design" / "rtl" / name for name in ("level_loop.sv", "sar_registers.sv", "sar_control.sv")]
 SYNTHESIS_SCRIPT = ROOT / "scripts" / "synth_logic.tcl"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "sar_control"

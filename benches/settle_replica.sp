@@ -101,7 +101,7 @@ ctop_n top_n 0 20f
 
 .control
 set num_threads=1
-save cmp_clk cmp_p cmp_n settle_go settle_done top_p top_n vddb vssb vdd vref xreplica.drive xreplica.ramp xreplica.done_b
+save cmp_clk cmp_p cmp_n settle_go settle_done top_p top_n vddb vssb vdd vref xreplica.sp xreplica.drive xreplica.sm xreplica.ramp xreplica.done_b
 
 foreach level 1 5
   let b0 = $level gt 1
@@ -159,8 +159,24 @@ foreach level 1 5
   let droop_mv = 1e3 * (span_start - (vddb_end - vssb_end))
 
   * find the largest voltage across any replica device
-  let max_v = vecmax(abs(v(vddb) - v(vssb)))
-  let pair = vecmax(abs(v(settle_go) - v(xreplica.drive)))
+  let max_v = vecmax(abs(v(vddb) - v(settle_go)))
+  let pair = vecmax(abs(v(vddb) - v(xreplica.sp)))
+  let max_v = (max_v + pair + abs(max_v - pair)) / 2
+  let pair = vecmax(abs(v(settle_go) - v(xreplica.sp)))
+  let max_v = (max_v + pair + abs(max_v - pair)) / 2
+  let pair = vecmax(abs(v(xreplica.sp)))
+  let max_v = (max_v + pair + abs(max_v - pair)) / 2
+  let pair = vecmax(abs(v(xreplica.drive) - v(xreplica.sp)))
+  let max_v = (max_v + pair + abs(max_v - pair)) / 2
+  let pair = vecmax(abs(v(xreplica.drive)))
+  let max_v = (max_v + pair + abs(max_v - pair)) / 2
+  let pair = vecmax(abs(v(xreplica.drive) - v(xreplica.sm)))
+  let max_v = (max_v + pair + abs(max_v - pair)) / 2
+  let pair = vecmax(abs(v(vref) - v(xreplica.sm)))
+  let max_v = (max_v + pair + abs(max_v - pair)) / 2
+  let pair = vecmax(abs(v(xreplica.sm) - v(vssb)))
+  let max_v = (max_v + pair + abs(max_v - pair)) / 2
+  let pair = vecmax(abs(v(settle_go) - v(xreplica.sm)))
   let max_v = (max_v + pair + abs(max_v - pair)) / 2
   let pair = vecmax(abs(v(settle_go) - v(vssb)))
   let max_v = (max_v + pair + abs(max_v - pair)) / 2

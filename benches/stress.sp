@@ -34,6 +34,12 @@ vinput_n input_n 0 0.5
 rinput_n input_n inn 50
 cinput_n inn 0 7.8p
 
+* Replica input
+* The replica starts after each of the ten decisions and stops 3 ns later, as the sequencer drives it,
+* and its first start falls on the DAC command edge at 40 ns.
+vgo go_source 0 pulse(0 {vdd} 34n 100p 100p 2.9n 6n 10)
+xgo settle_go go_source vdd 0 sg13g2_buf_2
+
 * Circuit under stress
 xcore inp inn clk outp outn vdd 0 0 0 0 level level level level vdd 0 comparator_core
 xbanks vddb vssb fire level level level level vdd 0 dac_banks
@@ -41,6 +47,8 @@ xdac_p top_p cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_
 xdac_n top_n cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi vddb vssb vref 0 cdac_side
 xload_p load_p outp vdd 0 sg13g2_inv_1
 xload_n load_n outn vdd 0 sg13g2_inv_1
+xreplica settle_go settle_done vddb vssb vref vdd 0 settle_replica
+xload_done load_done settle_done vdd 0 sg13g2_inv_1
 
 * Top-plate parasitic, about one unit a side, each plate resting where its halves start
 ctop_p top_p 0 15f

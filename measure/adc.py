@@ -24,11 +24,18 @@ LONGEST_DITHER_RUN = 8
 REGISTER_WINDOW = 2e-9
 CLOCK_DELAY = 5e-9
 CLOCK = "v(ck_sam)"
-LOGIC_PATH = ("xadc", "xcontrol")
+LOGIC_PATH = ("xadc", "xsequencer")
 REGISTERED_OUTPUTS = (*(f"dout{bit}" for bit in range(BITS - 1, -1, -1)), "late",
                       *(f"level{bit}" for bit in range(3, -1, -1)))
 ASYNCHRONOUS_PINS = ("reset_b", "set_b")
 FOLLOWER_STAGES = 4
+
+# Latch check
+# The decision latches are cross-coupled NAND pairs. An output may rise only while the other input of its
+# own gate (the latch's set or reset) is low, or was low within LATCH_WINDOW before, which covers the
+# gate's delay at the slow corner.
+LATCH_WINDOW = 0.5e-9
+LATCH_CELL = "sg13g2_nand2_1"
 
 
 @dataclasses.dataclass
@@ -43,7 +50,9 @@ class Conversion:
 
     @property
     def late_bits(self):
-        return max(0, BITS - self.decisions)
+        if self.decisions > BITS:
+            raise WaveError(f"conversion {self.number} holds {self.decisions} comparator decisions, more than {BITS}")
+        return BITS - self.decisions
 
 
 def ideal_code(differential, vref):
@@ -76,6 +85,9 @@ def conversions(wave, vdd, vref, inputs, enable_time):
         middle = (start + end) / 2
         level = 1 + sum(int(value_at(time, wave[f"v(level{bit})"], middle) > half) for bit in range(4))
         decisions = int(np.count_nonzero((decided > start) & (decided <= end)))
+        if decisions > BITS:
+            raise WaveError(f"conversion {len(found) + 1} from {start * 1e9:.2f} ns holds {decisions} comparator "
+                            f"decisions, more than {BITS}")
         found.append(Conversion(len(found) + 1, start, end, decisions, code, level, ideal_code(inputs[len(found)], vref)))
     if len(found) < CONVERSIONS:
         raise WaveError(f"the run holds {len(found)} complete conversions, not {CONVERSIONS}")
@@ -168,7 +180,7 @@ def _vector(path, chain, net):
     return f"v({'.'.join([*path[:depth], net])})"
 
 
-def registers(netlist_text, library_text, path=LOGIC_PATH, outputs=REGISTERED_OUTPUTS):
+def registers(netlist_text, library_text, path=LOGIC_PATH, outputs=REGISTERED_OUTPUTS, required=True):
     """Every flip-flop output of the logic as a Register, and each of the outputs that reaches its port
     through buffers or inverters.
 
@@ -197,7 +209,7 @@ def registers(netlist_text, library_text, path=LOGIC_PATH, outputs=REGISTERED_OU
                 found[net] = Register(f"{net} of {name}", vector(net), vector(pins["clk"]), resets)
         elif sorted(pins) in (["a", "vdd", "vss", "x"], ["a", "vdd", "vss", "y"]):
             drivers[pins.get("y", pins.get("x"))] = pins["a"]
-    if not found:
+    if not found and required:
         raise WaveError(f"the logic {master} holds no flip-flop")
 
     # Trace each registered output back to its flip-flop
@@ -214,15 +226,79 @@ def registers(netlist_text, library_text, path=LOGIC_PATH, outputs=REGISTERED_OU
     return result
 
 
+@dataclasses.dataclass(frozen=True)
+class Latch:
+    name: str
+    net: str
+    enable: str
+
+
+def latches(netlist_text, library_text, path=LOGIC_PATH, cell=LATCH_CELL):
+    """Both sides of every cross-coupled pair of NAND gates in the logic, each as a Latch whose output net may
+    rise only while its enable (the gate's other input, active low) is low."""
+    definitions, top = subcircuits(netlist_text)
+    cells, _ = subcircuits(library_text)
+    if cell not in cells:
+        raise WaveError(f"the standard-cell library has no {cell}")
+    chain, instances = _descend(path, definitions, top)
+    pins = cells[cell][0]
+    gates = {}
+    for name, nodes, master in instances:
+        if master == cell:
+            named = dict(zip(pins, nodes))
+            gates[named["y"]] = (name, (named["a"], named["b"]))
+    found = []
+    for output, (name, inputs) in gates.items():
+        for index, other in enumerate(inputs):
+            if other in gates and output in gates[other][1]:
+                enable = inputs[1 - index]
+                found.append(Latch(f"{output} of {name}", _vector(path, chain, output), _vector(path, chain, enable)))
+                break
+    if not found:
+        raise WaveError(f"the logic {chain[-1][2]} holds no latch of {cell} gates")
+    return found
+
+
+def latch_faults(wave, found, vdd, window=LATCH_WINDOW):
+    """(time, message) of every latch output that rose while its enable had stayed high, in time order."""
+    for latch in found:
+        for name in (latch.net, latch.enable):
+            if name not in wave:
+                raise WaveError(f"the waveform table has no {name}, needed for latch {latch.name}")
+    time, half = wave["time"], vdd / 2
+    faults = []
+    for latch in found:
+        enable = wave[latch.enable]
+        for when in crossings(time, wave[latch.net], half, rising=True):
+            inside = (time >= when - window) & (time <= when)
+            low = value_at(time, enable, [when - window, when])
+            if min(low) < half or np.any(enable[inside] < half):
+                continue
+            faults.append((when, f"latch {latch.name} rose at {when * 1e9:.2f} ns while its enable {latch.enable} "
+                                 f"stayed high for {window * 1e9:g} ns before"))
+    return sorted(faults, key=lambda fault: fault[0])
+
+
+def check_latches(wave, found, vdd):
+    """Fail the run on its first latch change without its set or reset."""
+    faults = latch_faults(wave, found, vdd)
+    if faults:
+        count = f" ({len(faults)} faults in all)" if len(faults) > 1 else ""
+        raise WaveError(f"latch check: {faults[0][1]}{count}")
+
+
 def _unused(net, instances, ports):
     return net not in ports and sum(nodes.count(net) for _, nodes, _ in instances) < 2
 
 
 def saved_vectors(found):
-    """The vectors that the register check reads, each once."""
+    """The vectors that the register and latch checks read, each once."""
     names = [CLOCK]
-    for register in found:
-        names += [register.net, register.clock, *register.resets]
+    for item in found:
+        if isinstance(item, Latch):
+            names += [item.net, item.enable]
+        else:
+            names += [item.net, item.clock, *item.resets]
     return list(dict.fromkeys(names))
 
 

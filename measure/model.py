@@ -61,7 +61,7 @@ INPUT_DELAY_NS = 1.0
 SINE_STEP_NS = 0.5
 SINE_STEPS = 60
 
-SOURCES = [MODEL / "model_support.sv", RTL / "level_loop.sv", RTL / "sar_control.sv",
+SOURCES = [MODEL / "model_support.sv", RTL / "level_loop.sv", RTL / "sar_registers.sv", RTL / "sar_control.sv",
            *(MODEL / f"{name}.sv" for name in ("edge_delay", "sampler", "cdac", "comparator", "settle_replica",
                                                "hold_detector", "delay_line", "bresar_model"))]
 CONVERSION_LINE = re.compile(r"^conversion (\d+) code (\d+) level (\d) late ([01]) eoc_ns (\S+)$")

@@ -7,12 +7,18 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-from measure import adc
+from measure import adc, liberty
 from measure.waves import WaveError
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "build" / "logic" / "sar_control.spice"
+SEQUENCER = ROOT / "build" / "logic" / "sar_sequencer.spice"
+REGISTERS = ROOT / "build" / "logic" / "sar_registers.vvp"
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted")
+
+# ngspice carries on, and exits 0, when d_cosim cannot load its simulator or the compiled Verilog
+COSIM_FAILURE = re.compile(r"(?im)^.*(cannot open shared library|d_cosim failed|unable to open input file|"
+                           r"mismatched xspice/co-simulator).*$")
 
 
 def stdcell_library():
@@ -27,6 +33,22 @@ def logic_registers(deck, deck_text, **options):
         raise WaveError(f"no logic netlist at {LOGIC}; run make logic")
     texts = [deck_text] + [path.read_text() for path in paths + [LOGIC]]
     return adc.registers("\n".join(texts), stdcell_library().read_text(), **options)
+
+
+def sequencer_checks(deck, deck_text):
+    """The flip-flops (there may be none) and the latches of the sequencer that the deck simulates as
+    transistors."""
+    paths = [Path(deck).parent / name.strip("'\"") for name in re.findall(r"(?im)^\.include\s+(\S+)", deck_text)]
+    if not SEQUENCER.exists():
+        raise WaveError(f"no sequencer netlist at {SEQUENCER}; run make logic")
+    text = "\n".join([deck_text] + [path.read_text() for path in paths + [SEQUENCER]])
+    library = stdcell_library().read_text()
+    return adc.registers(text, library, outputs=(), required=False), adc.latches(text, library)
+
+
+def register_models(corner):
+    """The d_cosim and bridge models of the registers at the corner's process."""
+    return liberty.register_models(corner.split("_")[0], REGISTERS)
 
 
 def save_also(body, names, wave, deck="the deck"):
@@ -55,7 +77,11 @@ def run_deck(folder, name, title, body):
         done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    if done.returncode != 0 or FAILURE.search(log.read_text(errors="replace")):
+    text = log.read_text(errors="replace")
+    cosim = COSIM_FAILURE.search(text)
+    if cosim:
+        raise WaveError(f"d_cosim could not load the registers ({cosim[0].strip()}), see {log}")
+    if done.returncode != 0 or FAILURE.search(text):
         raise WaveError(f"ngspice failed, see {log}")
     return cpu
 

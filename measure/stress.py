@@ -9,6 +9,9 @@ from .waves import WaveError
 
 LOW_VOLTAGE = re.compile(r"sg13_lv_(nmos|pmos)$", re.I)
 
+# Kit primitives that hold no sg13_lv device; any other master must be a subcircuit of the run
+NO_LOW_VOLTAGE = re.compile(r"(sg13_hv_(nmos|pmos)|cap_cmim|cap_rfcmim|rsil|rppd|rhigh)$", re.I)
+
 
 def logical_lines(text):
     """Lines with continuations joined, comments dropped and xschem's commented top .subckt restored."""
@@ -59,6 +62,9 @@ def devices(text):
                 if len(ports) != len(nodes):
                     raise WaveError(f"{prefix}{name} gives {len(nodes)} nodes to {master}, which has {len(ports)} ports")
                 expand(inner, f"{prefix}{name}.", dict(zip(ports, nodes)))
+            elif not NO_LOW_VOLTAGE.match(master):
+                raise WaveError(f"{prefix}{name} is an instance of {master}, which is neither an sg13_lv device, "
+                                "a subcircuit of the run nor a kit primitive without one")
 
     expand(top, "", {})
     return result
@@ -69,7 +75,11 @@ def under(device_list, instances):
     names = {name.lower() for name in instances}
     if not names:
         raise WaveError("no instance names the circuit under stress")
-    return [one for one in device_list if one[0].split(".")[0] in names]
+    found = [one for one in device_list if one[0].split(".")[0] in names]
+    missing = sorted(names - {one[0].split(".")[0] for one in found})
+    if missing:
+        raise WaveError(f"no sg13_lv device lies under {', '.join(missing)}")
+    return found
 
 
 def read_raw(path):

@@ -1,17 +1,18 @@
-# Synthesis of sar_control onto sg13g2_stdcell
+# Synthesis of the logic onto sg13g2_stdcell
 yosys -import
 
 set liberty $::env(LIBERTY)
 set rtl $::env(RTL)
 set out $::env(OUT)
+set top [expr {[info exists ::env(TOP)] ? $::env(TOP) : "sar_control"}]
 
 # Read the cells as black boxes, then the design
 read_liberty -lib $liberty
-read_slang {*}$rtl --top sar_control
+read_slang {*}$rtl --top $top
 
 # Synthesise and map onto the typical library
-hierarchy -top sar_control
-synth -top sar_control -flatten
+hierarchy -top $top
+synth -top $top -flatten
 dfflibmap -liberty $liberty
 abc -liberty $liberty
 opt_clean -purge

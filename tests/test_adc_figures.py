@@ -177,3 +177,20 @@ def test_model_error_missing_conversion_fails():
         adc.model_error(transistor, coded(list(range(100, 131))))
     with pytest.raises(WaveError, match="missing"):
         adc.model_error([], transistor)
+
+
+@pytest.mark.parametrize("conversion", [5, 25])
+def test_more_than_ten_decisions_fails(conversion):
+    print(f"checking that eleven decisions in conversion {conversion} fail")
+    decisions = [10] * 32
+    decisions[conversion - 1] = 11
+    with pytest.raises(WaveError, match=f"conversion {conversion} .* holds 11 comparator decisions, more than 10"):
+        measure(decisions=decisions)
+
+
+def test_late_bits_of_a_chattering_conversion_fails():
+    print("checking that late_bits refuses a conversion with twelve decisions")
+    one = adc.Conversion(3, 0.0, 70e-9, 12, 0, 1, 0)
+    with pytest.raises(WaveError, match="12 comparator decisions"):
+        one.late_bits
+    assert adc.Conversion(3, 0.0, 70e-9, 7, 0, 1, 0).late_bits == 3

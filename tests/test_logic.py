@@ -86,7 +86,8 @@ def test_bench_runs(tmp_path):
 
 def copy_bench(copy):
     """Copy the bench, the logic, the model and the bench's parameter file."""
-    names = ["benches/logic.py", "benches/logic_tb.sv", "design/rtl/level_loop.sv", "design/rtl/sar_control.sv",
+    names = ["benches/logic.py", "benches/logic_tb.sv", "design/rtl/level_loop.sv", "design/rtl/sar_registers.sv",
+             "design/rtl/sar_control.sv",
              "measure/__init__.py", "measure/model.py", "tests/cases/logic_params.txt",
              *(str(path.relative_to(ROOT)) for path in (ROOT / "design" / "model").glob("*.sv"))]
     for name in names:

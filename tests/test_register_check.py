@@ -24,9 +24,12 @@ CLOCK_TO_OUTPUT = 0.4e-9
 LEVEL_CLOCK = "v(xadc.xcontrol.ck_level)"
 INVERTED_CLOCK = "v(xadc.xcontrol.ck_sam_b)"
 
+# The recorded cases simulate the whole logic as transistors under xadc.xcontrol
+RECORDED_PATH = ("xadc", "xcontrol")
+
 
 def found():
-    return adc.registers(LOGIC, CELLS)
+    return adc.registers(LOGIC, CELLS, path=RECORDED_PATH)
 
 
 def ramps(time, toggles, start=0.0):
@@ -93,7 +96,7 @@ def test_output_without_flip_flop_fails():
     print("checking that a registered output driven by logic fails")
     text = LOGIC.replace("X16 level1 level1_b vdd vss sg13g2_inv_1", "X16 level1 level1_b deoc vdd vss sg13g2_nand2_1")
     with pytest.raises(WaveError, match="output level1 of control is not driven by a flip-flop"):
-        adc.registers(text, CELLS)
+        adc.registers(text, CELLS, path=RECORDED_PATH)
 
 
 def test_missing_logic_fails():
@@ -101,7 +104,7 @@ def test_missing_logic_fails():
     with pytest.raises(WaveError, match="xadc.xlogic"):
         adc.registers(LOGIC, CELLS, path=("xadc", "xlogic"))
     with pytest.raises(WaveError, match="holds no flip-flop"):
-        adc.registers(LOGIC, CELLS.replace("sg13g2_dfrbp", "sg13g2_other"))
+        adc.registers(LOGIC, CELLS.replace("sg13g2_dfrbp", "sg13g2_other"), path=RECORDED_PATH)
 
 
 def test_clean_run_passes():
@@ -194,7 +197,7 @@ def test_upset_excerpt_fails(path):
     register_logic.spice when there is none."""
     print("checking the excerpt", path.name)
     netlist = path.with_suffix(".spice")
-    registers = adc.registers(netlist.read_text() if netlist.exists() else LOGIC, CELLS, outputs=())
+    registers = adc.registers(netlist.read_text() if netlist.exists() else LOGIC, CELLS, path=RECORDED_PATH, outputs=())
     wave = read_wrdata(path)
     with pytest.raises(WaveError, match="register check: register "):
         adc.check_registers(wave, registers, VDD)

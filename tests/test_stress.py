@@ -102,3 +102,52 @@ def test_bench_devices_are_left_out():
     assert [path for path, _, _ in stress.under(found, ["XTOP"])] == ["xtop.x1.xm1", "xtop.x1.xm2", "xtop.x2.xm1", "xtop.x2.xm2"]
     with pytest.raises(WaveError, match="no instance"):
         stress.under(found, [])
+
+
+def test_unknown_master_fails():
+    print("checking that an unknown master stops the flattening")
+    with pytest.raises(WaveError, match=r"^xodd is an instance of mystery_cell,"):
+        stress.devices(NETLIST + "\nxodd a b mystery_cell\n")
+    nested = NETLIST + "\n.subckt wrap a\nxdeep a 0 not_a_cell\n.ends\nxwrapped a wrap\n"
+    with pytest.raises(WaveError, match=r"^xwrapped\.xdeep is an instance of not_a_cell,"):
+        stress.devices(nested)
+
+
+def test_kit_primitives_are_skipped():
+    print("flattening a cell of kit primitives around one sg13_lv device")
+    primitives = """
+.subckt mixed a b vss
+XH1 a b vss vss sg13_hv_nmos w=1u l=0.45u
+XH2 a b vss vss sg13_hv_pmos w=1u l=0.45u
+XC1 a vss cap_cmim w=2u l=2u
+XC2 a vss cap_rfcmim w=2u l=2u
+XR1 a b rsil w=0.5u l=1u
+XR2 a b rppd w=0.5u l=1u
+XR3 a b rhigh w=0.5u l=1u
+XM1 b a vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+xcell in out 0 mixed
+"""
+    assert stress.devices(primitives) == [("xcell.xm1", "sg13_lv_nmos", ["out", "in", "0", "0"])]
+    for master in ("cap_cmim_big", "rsil_trim", "sg13_hv_nmos2", "sg13_lv_rf_nmos"):
+        print(f"checking that {master} is not taken for a kit primitive")
+        with pytest.raises(WaveError, match=f"xcell.xodd is an instance of {master},"):
+            stress.devices(primitives.replace(".ends", f"XODD a b vss vss {master}\n.ends"))
+
+
+def test_wrong_node_count_fails():
+    print("checking that an instance with too few nodes fails")
+    with pytest.raises(WaveError, match="xshort gives 3 nodes to inv, which has 4 ports"):
+        stress.devices(NETLIST + "\nxshort a b rail inv\n")
+
+
+def test_misspelt_instance_fails():
+    found = stress.devices(NETLIST + "\nxbench a b rail 0 inv\n.subckt caps a\nXC1 a 0 cap_cmim w=2u l=2u\n.ends\nxcaps a caps\n")
+    print("checking the post list names against the flattened devices")
+    assert len(stress.under(found, ["xtop", "XBENCH"])) == 6
+    with pytest.raises(WaveError, match=r"no sg13_lv device lies under xtpo$"):
+        stress.under(found, ["xtop", "xtpo"])
+    with pytest.raises(WaveError, match=r"no sg13_lv device lies under xbnech, xtpo$"):
+        stress.under(found, ["xtpo", "xbench", "xbnech"])
+    with pytest.raises(WaveError, match=r"no sg13_lv device lies under xcaps$"):
+        stress.under(found, ["xtop", "xcaps"])

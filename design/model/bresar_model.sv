@@ -127,10 +127,10 @@ module bresar_model (
 
   genvar i;
   for (i = 0; i < RESET_CELLS; i = i + 1) begin : reset_sdf
-    initial begin wait (sdf_written); $sdf_annotate("delay_cell.sdf", control.reset_delay.stage[i].delay); end
+    initial begin wait (sdf_written); $sdf_annotate("delay_cell.sdf", control.sequencer.reset_delay.stage[i].delay); end
   end
   for (i = 0; i < UPDATE_CELLS; i = i + 1) begin : update_sdf
-    initial begin wait (sdf_written); $sdf_annotate("delay_cell.sdf", control.update_delay.stage[i].delay); end
+    initial begin wait (sdf_written); $sdf_annotate("delay_cell.sdf", control.sequencer.update_delay.stage[i].delay); end
   end
 
 endmodule

@@ -40,12 +40,12 @@ module sar_delay #(
 
 endmodule
 
-module sar_control (
+// Asynchronous sequencer, kept as placed cells
+module sar_sequencer (
   input  logic       ck_sam,
-  input  logic       en,
+  input  logic       enabled,
   input  logic       cmp_p,
   input  logic       cmp_n,
-  input  logic       deoc,
   input  logic       held,
   input  logic       settle_done,
   output logic       cmp_clk,
@@ -56,15 +56,13 @@ module sar_control (
   output logic [9:1] cmd_p_lo,
   output logic [9:1] cmd_n_hi,
   output logic [9:1] cmd_n_lo,
-  output logic [9:0] dout,
+  output logic [9:0] high,
   output logic       eoc,
-  output logic       late,
-  output logic [3:0] level
+  output logic       ck_update
 );
 
   import sar_timing::*;
 
-  logic       enabled;
   logic       track_delayed;
   logic       sequencer_reset_b;
   logic       held_b;
@@ -73,7 +71,6 @@ module sar_control (
   logic       stop;
   logic [9:0] decided;
   logic [9:0] armed;
-  logic [9:0] high;
   logic [9:0] high_b;
   logic [9:0] low;
   logic [9:0] low_b;
@@ -83,11 +80,6 @@ module sar_control (
   // Drive the sampling switches and the DAC banks
   sg13g2_buf_4 track_buffer (.X(track), .A(ck_sam));
   sg13g2_inv_4 fire_inverter (.Y(dac_fire), .A(track));
-
-  // Register en on the falling ck_sam edge
-  always_ff @(negedge ck_sam or negedge en)
-    if (!en) enabled <= 1'b0;
-    else enabled <= en;
 
   // Hold the sequencer reset for one delay cell after ck_sam rises, so the
   // output registers capture the decisions first (timing exception: a fixed
@@ -148,22 +140,44 @@ module sar_control (
   sg13g2_or4_1 stop_gate (.X(stop), .A(track), .B(held_b), .C(eoc), .D(settle_done));
   sg13g2_nor2b_2 clock_gate (.Y(cmp_clk), .A(stop), .B_N(enabled));
 
-  // Register the result at the rising ck_sam edge
-  always_ff @(posedge ck_sam or negedge en)
-    if (!en) begin
-      dout <= '0;
-      late <= 1'b0;
-    end else begin
-      dout <= high;
-      late <= enabled & ~eoc;
-    end
-
-  // Level loop, updated on ck_sam delayed by three delay cells, so the
-  // deoc register has settled (timing exception: a fixed delay, not a timed
+  // Delay ck_sam for the level update by three delay cells, so the deoc
+  // register has resolved (timing exception: a fixed delay, not a timed
   // path)
-  logic ck_update;
-
   sar_delay #(.CELLS(3)) update_delay (.a(ck_sam), .y(ck_update));
-  level_loop loop (.ck_sam(ck_sam), .ck_update(ck_update), .enabled(enabled), .deoc(deoc), .level(level));
+
+endmodule
+
+module sar_control (
+  input  logic       ck_sam,
+  input  logic       en,
+  input  logic       cmp_p,
+  input  logic       cmp_n,
+  input  logic       deoc,
+  input  logic       held,
+  input  logic       settle_done,
+  output logic       cmp_clk,
+  output logic       settle_go,
+  output logic       track,
+  output logic       dac_fire,
+  output logic [9:1] cmd_p_hi,
+  output logic [9:1] cmd_p_lo,
+  output logic [9:1] cmd_n_hi,
+  output logic [9:1] cmd_n_lo,
+  output logic [9:0] dout,
+  output logic       eoc,
+  output logic       late,
+  output logic [3:0] level
+);
+
+  logic       enabled;
+  logic [9:0] high;
+  logic       ck_update;
+
+  sar_sequencer sequencer (
+    .ck_sam, .enabled, .cmp_p, .cmp_n, .held, .settle_done, .cmp_clk, .settle_go, .track, .dac_fire,
+    .cmd_p_hi, .cmd_p_lo, .cmd_n_hi, .cmd_n_lo, .high, .eoc, .ck_update
+  );
+
+  sar_registers registers (.ck_sam, .ck_update, .en, .high, .eoc, .deoc, .enabled, .dout, .late, .level);
 
 endmodule
