@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import adc, run  # noqa: E402
-from measure.characterise import CharacteriseError, characterise  # noqa: E402
+from measure.characterise import CharacteriseError, characterise_shared  # noqa: E402
 from measure.model import ModelError, run_model, write_params  # noqa: E402
 from measure.waves import WaveError, read_wrdata  # noqa: E402
 
@@ -62,28 +62,21 @@ def main():
             print(f"adc: {error}", file=sys.stderr)
             return 1
 
-    # Find the flip-flops and latches left in transistors
+    # Find the flip-flops and latches left in transistors, and load the registers into d_cosim with the
+    # Liberty's delays at the corner
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
     try:
-        registers, latches = run.sequencer_checks(DECK, deck_text)
+        registers, latches, body = run.converter_run(DECK, deck_text, corner, WAVE)
     except (OSError, WaveError) as error:
         print(f"adc: {error}", file=sys.stderr)
         return 1
     print(f"adc: checking {len(registers)} register outputs against their clock edges and {len(latches)} latch "
           f"outputs against their set and reset", flush=True)
 
-    # Load the registers into d_cosim with the Liberty's delays at the corner
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    try:
-        models = run.register_models(corner)
-    except WaveError as error:
-        print(f"adc: {error}", file=sys.stderr)
-        return 1
-
     # Simulate
     print(f"adc: simulating {adc.CONVERSIONS} conversions at {corner}", flush=True)
     try:
-        body = run.save_also(deck_text.split("\n", 1)[1], adc.saved_vectors(registers + latches), WAVE, DECK)
-        cpu = run.run_deck(folder, "adc_run", f"bresar whole converter at {corner}", models + body)
+        cpu = run.run_deck(folder, "adc_run", f"bresar whole converter at {corner}", body)
     except (OSError, WaveError) as error:
         print(f"adc: {error}", file=sys.stderr)
         return 1
@@ -93,6 +86,12 @@ def main():
     if not match:
         print(f"adc: no supply_avg in {folder / 'adc_run.log'}", file=sys.stderr)
         return 1
+    try:
+        iterations, points = run.transient_effort(text)
+    except WaveError as error:
+        print(f"adc: {error}", file=sys.stderr)
+        return 1
+    print(f"adc: {points} time points at {iterations / points:.2f} Newton iterations a point", flush=True)
 
     # Measure
     try:
@@ -109,14 +108,15 @@ def main():
     values = adc.figures(found, -float(match[1]))
     values["cpu_s_per_conversion"] = cpu / adc.CONVERSIONS
     values["cpu_s"] = cpu
+    values["iterations_per_point"] = iterations / points
     for name, value in values.items():
         print(f"{name} = {value:.6g}", flush=True)
 
     # Characterise the blocks at the corner and run the model on the same stimulus
     try:
         (folder / "characterise").mkdir(exist_ok=True)
-        params = characterise(folder / "characterise", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                              os.environ, trim_code=trim_code(deck_text))
+        params = characterise_shared(folder / "characterise", os.environ["SIGNOFF_HEADER"],
+                                     os.environ["SIGNOFF_NETLIST"], os.environ, trim_code=trim_code(deck_text))
         write_params(folder / "model_params.txt", params)
         modelled = run_model(params, stimulus(deck_text, vref), folder / "model", MODEL_SEED)
         model_error = adc.model_error(found, modelled)

@@ -72,13 +72,13 @@ def bench():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     deck_text = DECK.read_text()
     try:
-        registers = run.logic_registers(DECK, deck_text)
-        body = run.save_also(deck_text.split("\n", 1)[1], adc.saved_vectors(registers), WAVE, DECK)
+        registers, latches, body = run.converter_run(DECK, deck_text, corner, WAVE)
         print(f"first_compare: simulating conversion 1 on a fast ramp at {corner}", flush=True)
         cpu = run.run_deck(folder, "first_run", f"bresar first comparison at {corner}", body)
         print(f"first_compare: ngspice used {cpu:.0f} CPU seconds", flush=True)
         wave = read_wrdata(folder / WAVE)
         adc.check_registers(wave, registers, vdd)
+        adc.check_latches(wave, latches, vdd)
         values = first_decision(wave, vdd, vref)
     except (OSError, WaveError) as error:
         print(f"first_compare: {error}", file=sys.stderr)

@@ -3,6 +3,7 @@ bresar first comparison on a fast ramp
 .include ../design/spice/cdac_side.spice
 .include ../design/spice/dac_banks.spice
 .include ../design/spice/comparator_core.spice
+.include ../design/spice/sar_registers.spice
 
 * Supplies
 vsupply vdd 0 {vdd}
@@ -55,9 +56,11 @@ cload_level0 level0 0 5f
 
 .control
 set num_threads=1
+* Keep trtol at 7: the d_cosim registers would otherwise lower it to 1 for the whole circuit
+set xtrtol=7
 save v(ck_sam) v(xadc.cmp_clk) v(xadc.cmp_p) v(xadc.cmp_n) v(xadc.xanalog.topp) v(xadc.xanalog.topn) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 * Run through conversion 1 and the rising edge that registers its code
-tran 0.1n 606n 0 0.1n
+tran 0.1n 606n 0 0.05n
 set wr_singlescale
 set wr_vecnames
 wrdata first_wave.txt v(ck_sam) v(xadc.cmp_clk) v(xadc.cmp_p) v(xadc.cmp_n) v(xadc.xanalog.topp) v(xadc.xanalog.topn) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)

@@ -29,7 +29,12 @@ csam ck_sam 0 46f $ 12 pins of 2.8 fF and 13 fF of wire
 * delay ck_sam to ck_update
 xdelay1 node1 ck_sam vdd 0 sg13g2_dlygate4sd3_1
 xdelay2 node2 node1 vdd 0 sg13g2_dlygate4sd3_1
-xdelay3 ck_update node2 vdd 0 sg13g2_dlygate4sd3_1
+xdelay3 node3 node2 vdd 0 sg13g2_dlygate4sd3_1
+xdelay4 node4 node3 vdd 0 sg13g2_dlygate4sd3_1
+xdelay5 node5 node4 vdd 0 sg13g2_dlygate4sd3_1
+xdelay6 node6 node5 vdd 0 sg13g2_dlygate4sd3_1
+xdelay7 node7 node6 vdd 0 sg13g2_dlygate4sd3_1
+xdelay8 ck_update node7 vdd 0 sg13g2_dlygate4sd3_1
 * load ck_update with the 11 level-update clock pins
 cupdate ck_update 0 42f $ 11 pins of 2.8 fF (Liberty) and 1 fF of wire each
 

@@ -9,7 +9,7 @@ module logic_tb;
   localparam real HIGH_TIME = 30.0;
   localparam real LOW_TIME = 70.0;
   localparam real TOLERANCE = 0.05;
-  localparam integer UPDATE_CELLS = 3;
+  localparam integer UPDATE_CELLS = 8;
   localparam real UPDATE_DELAY = UPDATE_CELLS * DELAY_CELL_NS;
   localparam integer MAX_CONVERSIONS = 256;
   localparam real DEOC_MARGIN = 2.0;

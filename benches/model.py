@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.characterise import CharacteriseError, characterise  # noqa: E402
+from measure.characterise import CharacteriseError, characterise_shared  # noqa: E402
 from measure.model import ModelError, Sine, run_model, write_params  # noqa: E402
 from measure.spectrum import SpectrumError, sndr  # noqa: E402
 
@@ -40,7 +40,7 @@ def main():
 
     try:
         # Characterise the blocks at the corner
-        params = characterise(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ)
+        params = characterise_shared(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ)
         characterised = cpu_seconds()
         path = folder / "model_params.txt"
         write_params(path, params)

@@ -29,55 +29,37 @@ CLOCK_TAIL = 0.8e-9
 RETRIES = 2
 STOPS = tuple(CLOCK_EDGE + DECISION_TIME * 2**retry for retry in range(RETRIES + 1))
 
+# Every source is set with alter between comparisons, never with alterparam, because alterparam needs a
+# reset, which parses the whole deck again and cost about a quarter of the bench's time. The values here
+# are the ones at the start of a session; each bisection sets its own.
 DUT = """
-.param vsup={trim_vdd}
-.param vid=0
-.param t4=0
-.param t3=0
-.param t2=0
-.param t1=0
-.param t0=0
-.param l3=0
-.param l2=0
-.param l1=0
-.param l0=0
-.param thigh=3n
+vsup vdd 0 {trim_vdd}
+vl3 lvl3 0 0
+vl2 lvl2 0 0
+vl1 lvl1 0 0
+vl0 lvl0 0 0
+vt4 trim4 0 0
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
 
-vsup vdd 0 {{vsup}}
-vl3 lvl3 0 {{l3*vsup}}
-vl2 lvl2 0 {{l2*vsup}}
-vl1 lvl1 0 {{l1*vsup}}
-vl0 lvl0 0 {{l0*vsup}}
-vt4 trim4 0 {{t4*vsup}}
-vt3 trim3 0 {{t3*vsup}}
-vt2 trim2 0 {{t2*vsup}}
-vt1 trim1 0 {{t1*vsup}}
-vt0 trim0 0 {{t0*vsup}}
-
-vinp srcp 0 {{0.5+vid/2}}
-vinn srcn 0 {{0.5-vid/2}}
+vinp srcp 0 0.5
+vinn srcn 0 0.5
 rinp srcp inp 100k
 rinn srcn inn 100k
 cdacp inp 0 7.8p
 cdacn inn 0 7.8p
 
-vck ck 0 pulse(0 {{vsup}} 0.3n 100p 100p {{thigh}} {{2*thigh}})
+vck ck 0 pulse(0 {trim_vdd} {edge:.4g} 100p 100p {high:.4g} {period:.4g})
 xbuf clk ck vdd 0 sg13g2_buf_4
 xdut inp inn clk outp outn trim4 trim3 trim2 trim1 trim0 lvl3 lvl2 lvl1 lvl0 vdd 0 comparator_core
 xloadp loadp outp vdd 0 sg13g2_inv_1
 xloadn loadn outn vdd 0 sg13g2_inv_1
 """
 
-COMPARE = """set positive = 0
-set resolved = 0
-foreach stop {stops}
-if $resolved eq 0
-let high = $stop + {tail}
-set highv = "$&high"
-alterparam thigh = $highv
-reset
-option temp = {temp}
-tran 10p $stop
+PHASE = """alter @vck[pulse] = [ 0 {supply:g} {edge:.4g} 100p 100p {high:.4g} {period:.4g} ]
+tran 10p {stop:.4g}
 let last = length(v(outp)) - 1
 let d = v(outp)[last] - v(outn)[last]
 if abs(d) gt {half}
@@ -86,41 +68,50 @@ if d gt 0
 set positive = 1
 end
 else
-echo SLOW {where} phase $stop
+echo SLOW {where} phase {stop:.4g}
 end
 destroy all
-end
-end
-if $resolved eq 0
-echo UNRESOLVED {where}
-quit
-end
 """
 
 
 def compare(temp, supply, where):
-    """Control lines of one comparison, which leave its decision in $positive; where names it in the log."""
-    stops = " ".join(f"{stop:.4g}" for stop in STOPS)
-    return COMPARE.format(stops=stops, tail=f"{CLOCK_TAIL:.4g}", temp=temp, half=f"{supply / 2:g}", where=where)
+    """Control lines of one comparison, which leave its decision in $positive; where names it in the log.
+
+    Each phase runs only while the ones before it left the comparison unresolved; the clock stays high
+    CLOCK_TAIL past the phase's end."""
+    del temp  # the session's temperature is set once for each bisection
+    half = f"{supply / 2:g}"
+    phases = [PHASE.format(supply=supply, edge=CLOCK_EDGE, high=stop + CLOCK_TAIL, period=2 * (stop + CLOCK_TAIL),
+                           stop=stop, half=half, where=where) for stop in STOPS]
+    return ("set positive = 0\nset resolved = 0\n" + phases[0]
+            + "".join(f"if $resolved eq 0\n{phase}end\n" for phase in phases[1:])
+            + f"if $resolved eq 0\necho UNRESOLVED {where}\nquit\nend\n")
 
 
 def bisection(tag, temp, supply, steps):
     """Control lines that find the trip point and echo it under tag."""
     return (f"* trip point {tag}\n"
+            f"option temp = {temp}\n"
             f"set lo = {-WINDOW}\nset hi = {WINDOW}\n"
             f"repeat {steps}\n"
-            "let mid = ($lo + $hi) / 2\nset midv = \"$&mid\"\nalterparam vid = $midv\n"
+            "let mid = ($lo + $hi) / 2\nset midv = \"$&mid\"\n"
+            "let source = 0.5 + $midv / 2\nalter vinp dc = $&source\n"
+            "let source = 0.5 - $midv / 2\nalter vinn dc = $&source\n"
             + compare(temp, supply, f"{tag} at vid $midv") +
             "if $positive eq 1\nset hi = \"$midv\"\nelse\nset lo = \"$midv\"\nend\nend\n"
             f"let trip = ($lo + $hi) / 2\necho TRIM {tag} $&trip\n")
 
 
-def set_code(bits):
-    return "".join(f"alterparam t{k} = {bits[k]}\n" for k in range(5))
+def set_supply(supply):
+    return f"alter vsup dc = {supply:g}\n"
 
 
-def set_level(level):
-    return "".join(f"alterparam l{k} = {1 if level > k + 1 else 0}\n" for k in range(4))
+def set_code(bits, supply):
+    return "".join(f"alter vt{k} dc = {bits[k] * supply:g}\n" for k in range(5))
+
+
+def set_level(level, supply):
+    return "".join(f"alter vl{k} dc = {supply if level > k + 1 else 0:g}\n" for k in range(4))
 
 
 def session(steps):
@@ -128,7 +119,7 @@ def session(steps):
     lines = ["set num_threads=1", "save outp outn"]
     for tag, code, level, supply, temp in steps:
         bits = [(code >> k) & 1 for k in range(5)]
-        lines.append(f"alterparam vsup = {supply}\n" + set_code(bits) + set_level(level)
+        lines.append(set_supply(supply) + set_code(bits, supply) + set_level(level, supply)
                      + bisection(tag, temp, supply, FINE if tag in FINE_TAGS else COARSE))
     return ".control\n" + "\n\n".join(lines) + "\n.endc\n"
 
@@ -156,7 +147,8 @@ def deck(header, netlist, core, stdcells, steps):
     return ("comparator trim search\n"
             f'.include "{header}"\n.include "{netlist}"\n.include "{stdcells}"\n.include "{core}"\n'
             ".options method=gear reltol=1e-4 rshunt=1e10\n"
-            + DUT.format(trim_vdd=TRIM_VDD) + session(steps) + ".end\n")
+            + DUT.format(trim_vdd=TRIM_VDD, edge=CLOCK_EDGE, high=STOPS[0] + CLOCK_TAIL,
+                         period=2 * (STOPS[0] + CLOCK_TAIL)) + session(steps) + ".end\n")
 
 
 def parse(text, steps):
@@ -240,10 +232,31 @@ def run_session(name, steps, paths, folder, env):
     return parse(run.stdout, steps)
 
 
+def step_key(step):
+    """What decides a bisection's result: code, level, supply, temperature and number of steps."""
+    _, code, level, supply, temp = step
+    return code, level, float(supply), float(temp), FINE if step[0] in FINE_TAGS else COARSE
+
+
+def run_steps(name, steps, known, paths, folder, env):
+    """Trip points of the steps by tag. A step with the key of one already run takes that trip point from
+    known (key to trip point): every session holds the same circuit and mismatch, so running it again
+    would repeat the same bisection."""
+    todo = [step for step in steps if step_key(step) not in known]
+    found = run_session(name, todo, paths, folder, env) if todo else {}
+    for step in todo:
+        known[step_key(step)] = found[step[0]]
+    print(f"trim: {name}: {len(steps) - len(todo)} of {len(steps)} trip points taken from earlier sessions",
+          flush=True)
+    return {step[0]: known[step_key(step)] for step in steps}
+
+
 def procedure(paths, folder, env, vdd, temp):
     """The trim procedure on one sample: characterise, search on the model, confirm, measure at the corner."""
+    known = {}
+
     # Characterise on transistors at 1.2 V and 27 C
-    characterised = run_session("characterise", characterisation(), paths, folder, env)
+    characterised = run_steps("characterise", characterisation(), known, paths, folder, env)
     comparator = comparator_parameters(characterised)
     print(f"trim: offset at code 16 {comparator['offset16_mv']:.3f} mV, step {comparator['trim_step_mv']:.3f} mV",
           flush=True)
@@ -254,11 +267,11 @@ def procedure(paths, folder, env, vdd, temp):
     print(f"trim: the model chose code {code}", flush=True)
 
     # Confirm it and its neighbours on transistors, keep the best
-    confirmed = run_session("confirm", confirmation(candidates(code)), paths, folder, env)
+    confirmed = run_steps("confirm", confirmation(candidates(code)), known, paths, folder, env)
     chosen = best(confirmed, candidates(code))
 
     # Measure at the corner
-    measured = run_session("measure", measurement(chosen, vdd, temp), paths, folder, env)
+    measured = run_steps("measure", measurement(chosen, vdd, temp), known, paths, folder, env)
     return figures(characterised, confirmed, measured, chosen, predicted)
 
 

@@ -256,3 +256,80 @@ names vref, where the 1 ohm source meets the bottom plates that the L-inverters 
 bench therefore keeps Gear with 0.1 ns steps, the setting under which the clean CI runs completed at every
 corner, and the budget stays missed after these three attempts. CI took 59 minutes on this eight-core
 machine with that setting, inside the 90 minutes that then apply.
+
+Two ports on one net in the sequencer netlist
+---------------------------------------------
+
+The first whole-converter run with the registers in d_cosim converted every input to code 0 or 1 (DC
+error 474 LSB at tt, signoff sim of the adc bench). The sequencer drove its high outputs and the
+negative side's lo commands from the same latch outputs (``cmd_n_lo = high[9:1]``), so Yosys gave the
+two ports one net. A SPICE subcircuit cannot join two of its ports inside, and the converter wrote the
+net under the first port's name and left high9 to high1 unconnected, so the output register saw only
+high0. The sequencer now has no cmd_n_lo port: the macro wires the negative side's lo commands to the
+high outputs, and sar_control, whose high outputs are internal, drives its cmd_n_lo ports from them.
+scripts/json_to_spice.py now fails on two ports of one net, with a test.
+
+d_cosim that cannot load
+------------------------
+
+With the compiled registers missing, ngspice printed "Unable to open input file", went on to the
+transient and then waited for the simulator thread for ever instead of exiting, so a unit test of that
+case hung for 13 minutes until it was stopped. The runner of the whole-converter decks now watches the
+log while ngspice runs and stops it on the first line that shows d_cosim did not load, and the bench
+fails with that line. Tests cover a missing compiled file and a missing simulator library.
+
+Constraints of the split sequencer
+----------------------------------
+
+After the logic was split into sar_sequencer and sar_registers, the flow bench stopped in synthesis:
+OpenROAD crashed (signal 11) in set_clock_sense, because ``get_pins reset_gate/Y`` found nothing once the
+gate's name became ``sequencer.reset_gate``. The constraints and the flow's kept-cell lists now name the
+sequencer's cells by their full names. The flow then ran with no violation, setup slack 0.80 ns and hold
+slack 0.18 ns (signoff sim of the flow bench, 2026-12-24).
+
+Floating stack node of the replica
+----------------------------------
+
+Cascoding the replica's S-inverter was not enough: with the replica in the stress bench and its input
+toggling, the ff_cold run (1.32 V, level 5) measured 1.503 V across xreplica.xmpb, the upper of the two
+PMOS in series that made the slow pull-up, between ramp and the node between the two devices. With both
+devices off that node floats, and the gate edge of up to 1.48 V couples it above vref. Each series pair
+is now one device of the pair's length (PMOS 0.3/0.315 um, NMOS 0.15/0.29 um), which leaves no floating
+node. Alone on the bench rails at 1.06 and -0.06 times vdd, the rising replica delay is 1.362 ns against
+1.359 ns at ss_hot and 1.040 against 1.023 ns at tt, and the falling one 0.873 against 0.874 ns at
+ss_hot, so the loop keeps its timing. The stress run then gave 1.482 V at ff_cold, on the replica's PMOS
+cascode (signoff sim of the stress bench, 2026-12-24).
+
+Metastability of the deoc register
+----------------------------------
+
+At lock the deoc register samples deoc within a fraction of a nanosecond of its clock edge by design
+(in a CI run at ss_hot eoc of the level-4 conversions came 58.3 to 58.7 ns after the sampling edge, which
+with Td of 11.55 ns puts deoc within about 0.3 ns of the edge). In d_cosim the register resolves at once,
+so its resolution time is estimated on transistors: ``make flop_resolution`` bisects the data edge of an
+sg13g2_dfrbpq_1 against its clock to femtoseconds, fits clock-to-Q against the logarithm of the distance
+from the balance point, and compares the time left until ck_update with the time constant tau.
+
+With three delay cells between ck_sam and ck_update, the time to resolve was 1,283 ps at ss_hot, 10.9
+tau. The worst case, an input at the balance point on every edge, then fails once in e^10.9 edges, about
+every 5 ms at 10 MHz. ck_update now comes after eight delay cells (run of make flop_resolution,
+2026-12-24):
+
+=========================  =============  =============
+Figure                     tt             ss_hot
+=========================  =============  =============
+tau                        56.7 ps        117.1 ps
+window T0                  28.1 ps        39.5 ps
+clock-to-Q                 181.6 ps       297.9 ps
+setup (10% push-out)       142.6 ps       233.6 ps
+ck_sam to ck_update        2,887 ps       4,445 ps
+time to resolve            2,563 ps       3,914 ps
+margin                     45.2 tau       33.4 tau
+MTBF, input at balance     4.2e12 s       3.2e7 s
+=========================  =============  =============
+
+Even if every edge fell at the balance point, the register would stay unresolved at ck_update once a
+year at ss_hot; with deoc spread over the observed 0.3 ns, only about T0/0.3 ns, an eighth of the edges,
+come near enough to the balance point to enter, so the estimate is about eight years. A ninth cell would
+meet ten years in the worst case as well. The update still ends more than 25 ns before the next sampling
+edge. The model and the logic bench carry the eight cells.

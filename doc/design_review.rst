@@ -312,3 +312,31 @@ of the model and in the flow of the logic. Those without a fix stand in the pend
      - serious
      - None yet (simulate the routed netlist, or keep those nets from repair).
      - ``flow`` bench cell counts.
+   * - 40
+     - The replica settle stage sat across both DAC bank rails without the cascode of the DAC drivers,
+       and the stress bench left it out: at 1.32 V and level 5 the device that is off sees 1.478 V before
+       its input edge couples in. With the S-inverter cascoded and the replica in the stress bench, the
+       ff_cold run found 1.503 V across the upper device of its two-high PMOS pull-up, whose middle node
+       floats while both are off.
+     - serious
+     - The S-inverter is cascoded as in dac_driver (0.3/0.45 um PMOS and NMOS pairs, cascode gates on vss
+       and vref), and each two-high pull-up and pull-down is one device as long as the pair (0.3/0.315 um
+       PMOS, 0.15/0.29 um NMOS), at the same delay within 17 ps at tt and ss_hot. The stress bench drives
+       the replica's input ten times from the DAC command edge and names xreplica in its post list.
+     - ``stress`` bench device_stress at every corner (1.482 V at ff_cold before the final run, on the
+       replica's PMOS cascode); tests of the stress measurement on a misspelt instance name and an unknown
+       master.
+   * - 44
+     - CI could not land on a two-core machine: the clean CI run took 24,493 CPU-s on eight cores, each adc
+       corner 55 to 61 CPU-minutes, and 768 of the 1,470 logic MOS were its 24 flip-flops, evaluated at
+       every time step though they act once a conversion.
+     - serious
+     - The registers clocked by ck_sam (en register, output register, level loop) run as their RTL in
+       ngspice's d_cosim with Icarus, behind bridges with the Liberty's clock-to-Q, transition and pin
+       capacitances at the corner's process, with trtol kept at 7; the asynchronous sequencer (548 MOS, no
+       flip-flop) stays transistors, and the logic bench and the flow keep the whole RTL. The trim deck
+       sets its sources with alter instead of alterparam and reset, and takes a trip point already
+       bisected under the same conditions from the session before, instead of bisecting it again.
+     - ``.ci/run``'s printed wall and CPU time, the adc bench's cpu_s at every corner, and the two-core
+       rehearsal recorded in the README; the adc bench's latch check on the sequencer's 58 latch outputs
+       and its failure on a d_cosim that does not load (tests).

@@ -2,7 +2,7 @@
 
 # Free the kept cells on ck_sam, so the tree builder can drive them from its
 # buffers
-unset_dont_touch [get_cells {track_buffer fire_inverter settle_buffer *_delay.stage*}]
+unset_dont_touch [get_cells {sequencer.track_buffer sequencer.fire_inverter sequencer.settle_buffer *_delay.stage*}]
 
 # The tree builder follows ck_sam through every gate, into the bit latches
 # and the sequencer reset. Skip every net but those on register clock pins.

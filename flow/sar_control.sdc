@@ -10,7 +10,7 @@ set_propagated_clock [all_clocks]
 
 # The sequencer reset is data to the bit latches, timed from the ck_sam edge
 # that starts it: stop the clock at the reset gate
-set_sense -type clock -stop_propagation -clocks [get_clocks ck_sam] [get_pins reset_gate/Y]
+set_sense -type clock -stop_propagation -clocks [get_clocks ck_sam] [get_pins sequencer.reset_gate/Y]
 
 # Derate cells and wires by 5%
 set_timing_derate -early 0.95

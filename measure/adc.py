@@ -89,8 +89,8 @@ def conversions(wave, vdd, vref, inputs, enable_time):
             raise WaveError(f"conversion {len(found) + 1} from {start * 1e9:.2f} ns holds {decisions} comparator "
                             f"decisions, more than {BITS}")
         found.append(Conversion(len(found) + 1, start, end, decisions, code, level, ideal_code(inputs[len(found)], vref)))
-    if len(found) < CONVERSIONS:
-        raise WaveError(f"the run holds {len(found)} complete conversions, not {CONVERSIONS}")
+    if len(found) < len(inputs):
+        raise WaveError(f"the run holds {len(found)} complete conversions, not {len(inputs)}")
     return found
 
 

@@ -1,5 +1,8 @@
 """Block characterisation for the model"""
 
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -1016,3 +1019,47 @@ def characterise(folder, header, netlist, corner_env, trim_code=16):
     cpu = end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
     print(f"characterise: {cpu:.1f} CPU seconds in ngspice at {params['corner']}", flush=True)
     return {name: float(f"{value:.6g}") if isinstance(value, float) else value for name, value in params.items()}
+
+
+# The adc and model benches characterise the same netlist at each corner. The first run at a corner keeps
+# its parameters under the digest of everything they depend on, and a run with the same digest takes them
+# instead of simulating again; a lock makes a second run at the same time wait for the first.
+SHARED = ROOT / "build" / "characterise"
+
+
+def _uncommented(path):
+    return "\n".join(line for line in Path(path).read_text().splitlines()
+                     if not line.lstrip().startswith("*")).encode()
+
+
+def shared_key(header, netlist, corner_env, trim_code):
+    """Digest of the inputs of a characterisation: header and netlist without their comment lines (which
+    name the bench), corner, trim code and this code."""
+    digest = hashlib.sha256()
+    for part in (_uncommented(header), _uncommented(netlist), Path(__file__).read_bytes(),
+                 json.dumps([corner_values(corner_env), int(trim_code)], sort_keys=True).encode()):
+        digest.update(len(part).to_bytes(8, "big") + part)
+    return digest.hexdigest()
+
+
+def characterise_shared(folder, header, netlist, corner_env, trim_code=16, shared=SHARED):
+    """characterise, or the parameters of an earlier run with the same inputs."""
+    shared = Path(shared)
+    shared.mkdir(parents=True, exist_ok=True)
+    key = shared_key(header, netlist, corner_env, trim_code)
+    kept = shared / f"{key}.json"
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if kept.exists():
+            try:
+                record = json.loads(kept.read_text())
+                params, source = record["params"], record["folder"]
+            except (ValueError, KeyError, TypeError) as error:
+                raise CharacteriseError(f"the kept parameters {kept} are garbled: {error}") from None
+            print(f"characterise: parameters of the identical run in {source} taken from {kept}", flush=True)
+            return params
+        params = characterise(folder, header, netlist, corner_env, trim_code)
+        partial = kept.with_suffix(".part")
+        partial.write_text(json.dumps({"folder": str(folder), "params": params}, sort_keys=True))
+        partial.replace(kept)
+        return params

@@ -16,9 +16,12 @@ SEQUENCER = ROOT / "build" / "logic" / "sar_sequencer.spice"
 REGISTERS = ROOT / "build" / "logic" / "sar_registers.vvp"
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted")
 
-# ngspice carries on, and exits 0, when d_cosim cannot load its simulator or the compiled Verilog
+# When d_cosim cannot load its simulator or the compiled Verilog, ngspice prints one of these and then
+# either carries on and exits 0 or waits for the simulator's thread for ever; the log is watched for them
+# while ngspice runs, and the run is stopped on the first.
 COSIM_FAILURE = re.compile(r"(?im)^.*(cannot open shared library|d_cosim failed|unable to open input file|"
                            r"mismatched xspice/co-simulator).*$")
+COSIM_POLL = 0.5
 
 
 def stdcell_library():
@@ -51,6 +54,31 @@ def register_models(corner):
     return liberty.register_models(corner.split("_")[0], REGISTERS)
 
 
+def converter_run(deck, deck_text, corner, wave):
+    """For a deck of the whole converter: the registers and latches left in transistors, to check, and the
+    body to run, with the d_cosim registers' models at the corner and every vector that the checks read."""
+    registers, latches = sequencer_checks(deck, deck_text)
+    models = register_models(corner)
+    body = save_also(deck_text.split("\n", 1)[1], adc.saved_vectors(registers + latches), wave, deck)
+    return registers, latches, models + body
+
+
+def transient_effort(log_text):
+    """(Newton iterations, time points) of the transient analysis from ngspice's rusage lines."""
+    found = {}
+    for name in ("Transient iterations", "Transient timepoints"):
+        values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log_text)
+        if len(values) != 1:
+            raise WaveError(f"the ngspice log holds {len(values)} lines of {name}, not one")
+        try:
+            found[name] = int(values[0])
+        except ValueError:
+            raise WaveError(f"garbled {name} in the ngspice log: {values[0]!r}") from None
+    if found["Transient timepoints"] <= 0:
+        raise WaveError("the ngspice log gives no transient time points")
+    return found["Transient iterations"], found["Transient timepoints"]
+
+
 def save_also(body, names, wave, deck="the deck"):
     """Add the vectors to the deck's save line and to its wrdata line of the file wave."""
     for pattern in (r"(?m)^save\s.*$", rf"(?m)^wrdata\s+{re.escape(wave)}\s.*$"):
@@ -74,16 +102,36 @@ def run_deck(folder, name, title, body):
     log = Path(folder) / f"{name}.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        done = subprocess.Popen(["ngspice", "-b", run.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        cosim = _watch(done, log)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     text = log.read_text(errors="replace")
-    cosim = COSIM_FAILURE.search(text)
+    cosim = cosim or COSIM_FAILURE.search(text)
     if cosim:
         raise WaveError(f"d_cosim could not load the registers ({cosim[0].strip()}), see {log}")
     if done.returncode != 0 or FAILURE.search(text):
         raise WaveError(f"ngspice failed, see {log}")
     return cpu
+
+
+def _watch(process, log):
+    """Wait for ngspice; stop it and return the line when its log shows that d_cosim did not load."""
+    seen = ""
+    with open(log, errors="replace") as reader:
+        while True:
+            try:
+                process.wait(timeout=COSIM_POLL)
+                return None
+            except subprocess.TimeoutExpired:
+                pass
+            # Keep the last partial line, so that a line written in two parts is still matched
+            seen = seen.rpartition("\n")[2] + reader.read()
+            found = COSIM_FAILURE.search(seen)
+            if found:
+                process.kill()
+                process.wait()
+                return found
 
 
 def scratch_configuration(name, bench, command, source, minutes=60):

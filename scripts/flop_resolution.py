@@ -16,7 +16,10 @@ DECK = ROOT / "benches" / "flop_resolution.sp"
 
 CORNERS = {"tt": ("mos_tt", 1.2, 27.0), "ss_hot": ("mos_ss", 1.08, 105.0)}
 FREQUENCY_HZ = 10e6
-TARGET_TAU = 20
+# Ten years at one sampling edge every 100 ns, each taken as the worst case, an input at the balance point
+TARGET_MTBF_S = 10 * 365.25 * 24 * 3600
+TARGET_TAU = math.log(FREQUENCY_HZ * TARGET_MTBF_S)
+DELAY_CELL = "sg13g2_dlygate4sd3_1"
 
 # Bisection from a sure capture to a sure miss, down to below a femtosecond
 EARLY_S = -300e-12
@@ -65,6 +68,14 @@ def fit_tau(offsets, clock_to_q, balance):
     if r2 < MIN_R2:
         raise ResolutionError(f"the points follow no logarithm (r2 {r2:.3f})")
     return intercept, slope
+
+
+def delay_cells(deck_text):
+    """The number of delay cells between ck_sam and ck_update in the deck."""
+    count = len(re.findall(rf"(?im)^x\S+(\s+\S+){{4}}\s+{DELAY_CELL}\b", deck_text))
+    if not count:
+        raise ResolutionError(f"{DECK} holds no {DELAY_CELL} between ck_sam and ck_update")
+    return count
 
 
 def header(corner):
@@ -166,7 +177,8 @@ def report(figures):
     margin = figures["resolve"] / tau
     worst = math.exp(-margin)
     uniform = figures["window"] * FREQUENCY_HZ * worst
-    cell = figures["update_delay"] / 3
+    cells = delay_cells(DECK.read_text())
+    cell = figures["update_delay"] / cells
     lines = [
         f"corner {figures['corner']}, {figures['runs']} runs, {figures['points']} points fitted",
         f"deoc edge (10 to 90%)    {figures['deoc_edge'] * 1e12:10.1f} ps",
@@ -175,7 +187,7 @@ def report(figures):
         f"window T0                {figures['window'] * 1e12:10.3f} ps",
         f"clock-to-Q, normal       {figures['clock_to_q'] * 1e12:10.1f} ps",
         f"setup (10% pushout)      {figures['setup'] * 1e12:10.1f} ps",
-        f"ck_sam to ck_update      {figures['update_delay'] * 1e12:10.1f} ps",
+        f"ck_sam to ck_update      {figures['update_delay'] * 1e12:10.1f} ps ({cells} delay cells)",
         f"time to resolve          {figures['resolve'] * 1e12:10.1f} ps",
         f"margin                   {margin:10.1f} tau",
         f"failure an edge, worst   {worst:10.3e}",
@@ -185,20 +197,23 @@ def report(figures):
     ]
     if margin < TARGET_TAU:
         more = math.ceil((TARGET_TAU * tau - figures["resolve"]) / cell)
-        lines.append(f"delay cells for {TARGET_TAU} tau   {3 + more:10d} ({more} more)")
+        lines.append(f"delay cells for {TARGET_TAU:.1f} tau {cells + more:10d} ({more} more)")
+    else:
+        lines.append(f"ten-year MTBF, worst     met: {margin:.1f} tau against {TARGET_TAU:.1f}")
     return "\n".join(lines)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner", choices=sorted(CORNERS))
-    parser.add_argument("folder", type=Path, nargs="?", default=Path("/work/runs/flop"))
+    parser.add_argument("folder", type=Path)
     options = parser.parse_args()
     try:
         figures = characterise(options.corner, options.folder / options.corner)
+        text = report(figures)
     except (OSError, ResolutionError) as error:
         sys.exit(f"flop_resolution: {options.corner}: {error}")
-    print(report(figures), flush=True)
+    print(text, flush=True)
 
 
 if __name__ == "__main__":

@@ -70,7 +70,10 @@ def convert(netlist, top, cell_pins, transistors):
             raise ValueError(f"port {name} is not split into bits")
         if isinstance(bits[0], str):
             raise ValueError(f"port {name} is tied to constant {bits[0]}")
-        names.setdefault(bits[0], flat_name(name))
+        # A SPICE subcircuit cannot join two of its ports inside, so the second would float
+        if bits[0] in names:
+            raise ValueError(f"ports {names[bits[0]]} and {flat_name(name)} are one net")
+        names[bits[0]] = flat_name(name)
     for name, net in sorted(module["netnames"].items()):
         if net.get("hide_name"):
             continue

@@ -111,14 +111,14 @@ def test_models_need_the_compiled_registers(tmp_path):
 # Latch check
 CELLS = ".subckt sg13g2_nand2_1 Y A B VDD VSS\n.ends\n.subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n"
 NETLIST = """
-xadc a b vdd 0 macro
-.subckt macro set_b reset_b vdd vss
-xsequencer set_b reset_b q vdd vss sequencer
+xadc vdd 0 macro
+.subckt macro vdd vss
+xsequencer set_b reset_b out vdd vss sequencer
 .ends
-.subckt sequencer set_b reset_b q vdd vss
+.subckt sequencer set_b reset_b out vdd vss
 x1 q set_b q_b vdd vss sg13g2_nand2_1
 x2 q_b q reset_b vdd vss sg13g2_nand2_1
-x3 other q vdd vss sg13g2_inv_1
+x3 out q vdd vss sg13g2_inv_1
 x4 loose set_b q vdd vss sg13g2_nand2_1
 .ends
 """
@@ -166,18 +166,24 @@ def test_latch_set_and_reset_pass():
     assert adc.latch_faults(wave, adc.latches(NETLIST, CELLS), VDD) == []
 
 
-@pytest.mark.parametrize("upsets", [(50e-9, 70.4e-9), (70.4e-9, 50e-9)])
-def test_latch_upset_fails_first_in_both_orders(upsets):
-    print(f"checking latch upsets at {upsets[0] * 1e9:g} and {upsets[1] * 1e9:g} ns")
-    first, second = upsets
-    # q rises at first with set high, and falls at second with reset high
-    q_rises, q_b_rises = ([first], [second]) if first < second else ([second + 20e-9], [second])
-    wave = latch_wave([10.2e-9] + q_rises, [30.2e-9] + q_b_rises, [(10e-9, 11e-9)], [(30e-9, 31e-9)])
+@pytest.mark.parametrize("first_side", ["q", "q_b"])
+def test_latch_upset_fails_first_in_both_orders(first_side):
+    print(f"checking two latch upsets, 50 and 70.4 ns, the first on side {first_side}")
+    if first_side == "q":
+        # q rises at 50 ns with set high, and falls at 70.4 ns with reset high
+        q_rises, q_b_rises, sets = [10.2e-9, 50e-9], [30.2e-9, 70.4e-9], [(10e-9, 11e-9)]
+    else:
+        # q is set again at 40 ns, falls at 50 ns with reset high, and rises at 70.4 ns with set high
+        q_rises, q_b_rises, sets = [10.2e-9, 40.2e-9, 70.4e-9], [30.2e-9, 50e-9], [(10e-9, 11e-9), (40e-9, 41e-9)]
+    wave = latch_wave(q_rises, q_b_rises, sets, [(30e-9, 31e-9)])
     found = adc.latches(NETLIST, CELLS)
     faults = adc.latch_faults(wave, found, VDD)
     assert len(faults) == 2
-    assert faults[0][0] == pytest.approx(min(first, second), abs=0.1e-9)
-    with pytest.raises(WaveError, match=f"latch check: latch .* rose at {min(first, second) * 1e9:.2f} ns"):
+    assert faults[0][0] == pytest.approx(50e-9, abs=0.1e-9)
+    assert faults[1][0] == pytest.approx(70.4e-9, abs=0.1e-9)
+    side = "q of x1" if first_side == "q" else "q_b of x2"
+    assert side in faults[0][1]
+    with pytest.raises(WaveError, match=f"latch check: latch {side} rose at {faults[0][0] * 1e9:.2f} ns"):
         adc.check_latches(wave, found, VDD)
 
 

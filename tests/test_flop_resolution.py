@@ -62,3 +62,13 @@ def test_garbled_points(garble):
         offsets[0] = BALANCE
     with pytest.raises(flop.ResolutionError):
         flop.fit_tau(offsets, delay, BALANCE)
+
+
+def test_delay_cells_counted():
+    print("checking the count of delay cells in the bench and in an edited copy")
+    deck = flop.DECK.read_text()
+    assert flop.delay_cells(deck) == 8
+    one_less = deck.replace("xdelay8 ck_update node7", "rdelay8 ck_update node7 1")
+    assert flop.delay_cells(one_less) == 7
+    with pytest.raises(flop.ResolutionError, match="holds no sg13g2_dlygate4sd3_1"):
+        flop.delay_cells(deck.replace("sg13g2_dlygate4sd3_1", "sg13g2_buf_1"))

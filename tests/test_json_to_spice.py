@@ -56,3 +56,12 @@ def test_empty_library_fails(tmp_path):
     empty.write_text("* nothing\n")
     with pytest.raises(ValueError, match="no .subckt"):
         converter.read_cell_pins(empty)
+
+
+def test_two_ports_on_one_net_fail():
+    print("checking that two output ports driven by one net fail, as a subcircuit would leave one floating")
+    netlist = json.loads((CASES / "tiny_netlist.json").read_text())
+    ports = netlist["modules"]["tiny"]["ports"]
+    ports["y[0]"]["bits"] = list(ports["y[1]"]["bits"])
+    with pytest.raises(ValueError, match="ports y1 and y0 are one net"):
+        convert(netlist)

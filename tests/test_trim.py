@@ -168,13 +168,16 @@ def test_sessions():
     print("checking where each session runs and how finely it bisects")
     characterise = trim.session(trim.characterisation())
     measure = trim.session(trim.measurement(18, 1.08, -40))
-    assert characterise.count("option temp = 27") == 3 and "alterparam vsup = 1.2\n" in characterise
+    assert characterise.count("option temp = 27") == 3 and "alter vsup dc = 1.2\n" in characterise
+    assert "alterparam" not in characterise and "reset" not in characterise
     assert characterise.count(f"repeat {trim.FINE}\n") == 1 and characterise.count(f"repeat {trim.COARSE}\n") == 2
-    assert measure.count("option temp = -40") == measure.count("tran 10p $stop")
-    assert "option temp = 27" not in measure and "alterparam vsup = 1.08" in measure
+    assert measure.count("option temp = -40") == 5 and measure.count("tran 10p ") == 15
+    assert "option temp = 27" not in measure and "alter vsup dc = 1.08" in measure
     assert measure.count(f"repeat {trim.FINE}\n") == 2 and measure.count(f"repeat {trim.COARSE}\n") == 3
-    levels = re.findall(r"alterparam l3 = (\d)", measure)
-    assert levels == ["0", "1", "0", "0", "0"]
+    levels = re.findall(r"alter vl3 dc = (\S+)", measure)
+    assert levels == ["0", "1.08", "0", "0", "0"]
+    codes = re.findall(r"alter vt1 dc = (\S+)", measure)
+    assert codes == ["1.08", "1.08", "0", "0", "1.08"]
     confirm = trim.session(trim.confirmation([17, 18, 19]))
     assert confirm.count(f"repeat {trim.FINE}\n") == 3 and "echo TRIM confirm19" in confirm
 
@@ -204,9 +207,14 @@ def test_slow_phases_are_counted():
 def test_every_comparison_checks_its_outputs():
     print("checking that every comparison tests both outputs against half supply")
     text = trim.session(trim.measurement(18, 1.08, -40))
-    assert text.count("tran 10p $stop") == text.count("if abs(d) gt") == 5
-    assert text.count("if abs(d) gt 0.54\n") == 5 and "if d gt 0\nset positive = 1" in text
+    assert text.count("tran 10p ") == text.count("if abs(d) gt") == 15
+    assert text.count("if abs(d) gt 0.54\n") == 15 and "if d gt 0\nset positive = 1" in text
     assert text.count("quit") == 5
+    for stop in ("2.2e-09", "4.1e-09", "7.9e-09"):
+        assert text.count(f"tran 10p {stop}\n") == 5
+    # The clock stays high 0.8 ns past each phase's end, at the session's supply
+    assert text.count("alter @vck[pulse] = [ 0 1.08 3e-10 100p 100p 3e-09 6e-09 ]") == 5
+    assert text.count("alter @vck[pulse] = [ 0 1.08 3e-10 100p 100p 8.7e-09 1.74e-08 ]") == 5
     assert trim.STOPS == pytest.approx((2.2e-9, 4.1e-9, 7.9e-9))
 
 
@@ -258,3 +266,24 @@ def test_dead_comparator_fails(tmp_path):
     assert trim.retried(log) == trim.RETRIES + 1
     with pytest.raises(ValueError, match="char16 at vid 0 unresolved"):
         trim.parse(log, steps)
+
+
+def test_step_keys():
+    print("checking which bisections count as the same one")
+    assert trim.step_key(("char16", 16, 1, 1.2, 27)) == trim.step_key(("confirm16", 16, 1, 1.2, 27.0))
+    assert trim.step_key(("char0", 0, 1, 1.2, 27)) == trim.step_key(("code0", 0, 1, 1.2, 27))
+    # code16 bisects coarsely, char16 finely; level, supply and temperature each tell steps apart
+    assert trim.step_key(("code16", 16, 1, 1.2, 27)) != trim.step_key(("char16", 16, 1, 1.2, 27))
+    assert trim.step_key(("level5", 16, 5, 1.2, 27)) != trim.step_key(("level1", 16, 1, 1.2, 27))
+    assert trim.step_key(("level1", 16, 1, 1.08, 27)) != trim.step_key(("level1", 16, 1, 1.2, 27))
+    assert trim.step_key(("level1", 16, 1, 1.2, -40)) != trim.step_key(("level1", 16, 1, 1.2, 27))
+
+
+def test_standin_procedure_at_the_trim_point(tmp_path):
+    print("running the procedure on the stand-in comparator at 1.2 V and 27 C, where most trip points repeat")
+    result = trim.procedure(standin_paths(tmp_path, "fast"), str(tmp_path), dict(os.environ), 1.2, 27)
+    measure = (tmp_path / "trim_measure.sp").read_text()
+    assert re.findall(r"(?m)^\* trip point (\w+)$", measure) == ["level5", "code16"]
+    assert result["code"] == 18
+    assert result["offset_level1_mv"] == pytest.approx(-1.0, abs=0.07)
+    assert result["range_mv"] == pytest.approx(45.0, abs=0.3)

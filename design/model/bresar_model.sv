@@ -112,7 +112,7 @@ module bresar_model (
 
   // Annotate the delay cells of the sequencer, which the kit models with
   // zero delay
-  localparam int UPDATE_CELLS = 3;
+  localparam int UPDATE_CELLS = 8;
   logic sdf_written = 1'b0;
 
   initial begin : write_sdf

@@ -55,7 +55,6 @@ module sar_sequencer (
   output logic [9:1] cmd_p_hi,
   output logic [9:1] cmd_p_lo,
   output logic [9:1] cmd_n_hi,
-  output logic [9:1] cmd_n_lo,
   output logic [9:0] high,
   output logic       eoc,
   output logic       ck_update
@@ -120,9 +119,11 @@ module sar_sequencer (
     sar_set_latch taken_latch (.set_b(taken_set_b), .reset_b(sequencer_reset_b), .q(taken[k]), .q_b(taken_b[k]));
   end
 
-  // Issue the DAC commands straight from the latches, so none can pulse
+  // Issue the DAC commands straight from the latches, so none can pulse;
+  // the negative side's lo commands are the high outputs themselves
+  // (sar_control), because two ports of one net would leave one of them
+  // unconnected in the netlist
   assign cmd_p_hi = high_b[9:1];
-  assign cmd_n_lo = high[9:1];
   assign cmd_p_lo = low[9:1];
   assign cmd_n_hi = low_b[9:1];
   assign eoc = decided[0];
@@ -140,10 +141,13 @@ module sar_sequencer (
   sg13g2_or4_1 stop_gate (.X(stop), .A(track), .B(held_b), .C(eoc), .D(settle_done));
   sg13g2_nor2b_2 clock_gate (.Y(cmp_clk), .A(stop), .B_N(enabled));
 
-  // Delay ck_sam for the level update by three delay cells, so the deoc
-  // register has resolved (timing exception: a fixed delay, not a timed
-  // path)
-  sar_delay #(.CELLS(3)) update_delay (.a(ck_sam), .y(ck_update));
+  // Delay ck_sam for the level update by eight delay cells, so the deoc
+  // register, whose input arrives within a fraction of a nanosecond of its
+  // clock edge at lock, has resolved: 4.4 ns at ss_hot leaves it 33 of its
+  // 117 ps resolution time constants (design notes, "Metastability of the
+  // deoc register"). The update still ends 25 ns before the next sampling
+  // edge (timing exception: a fixed delay, not a timed path)
+  sar_delay #(.CELLS(8)) update_delay (.a(ck_sam), .y(ck_update));
 
 endmodule
 
@@ -175,8 +179,9 @@ module sar_control (
 
   sar_sequencer sequencer (
     .ck_sam, .enabled, .cmp_p, .cmp_n, .held, .settle_done, .cmp_clk, .settle_go, .track, .dac_fire,
-    .cmd_p_hi, .cmd_p_lo, .cmd_n_hi, .cmd_n_lo, .high, .eoc, .ck_update
+    .cmd_p_hi, .cmd_p_lo, .cmd_n_hi, .high, .eoc, .ck_update
   );
+  assign cmd_n_lo = high[9:1];
 
   sar_registers registers (.ck_sam, .ck_update, .en, .high, .eoc, .deoc, .enabled, .dout, .late, .level);
 

@@ -62,7 +62,7 @@ xanalog vinp vinn vref trim4 trim3 trim2 trim1 trim0 level3 level2 level1 level0
 + cmd_p_hi9 cmd_p_hi8 cmd_p_hi7 cmd_p_hi6 cmd_p_hi5 cmd_p_hi4 cmd_p_hi3 cmd_p_hi2 cmd_p_hi1
 + cmd_p_lo9 cmd_p_lo8 cmd_p_lo7 cmd_p_lo6 cmd_p_lo5 cmd_p_lo4 cmd_p_lo3 cmd_p_lo2 cmd_p_lo1
 + cmd_n_hi9 cmd_n_hi8 cmd_n_hi7 cmd_n_hi6 cmd_n_hi5 cmd_n_hi4 cmd_n_hi3 cmd_n_hi2 cmd_n_hi1
-+ cmd_n_lo9 cmd_n_lo8 cmd_n_lo7 cmd_n_lo6 cmd_n_lo5 cmd_n_lo4 cmd_n_lo3 cmd_n_lo2 cmd_n_lo1
++ high9 high8 high7 high6 high5 high4 high3 high2 high1
 + eoc cmp_p cmp_n held settle_done deoc vdd vss bresar_analog
 
 * Asynchronous sequencer, as transistors
@@ -70,7 +70,6 @@ xsequencer ck_sam enabled cmp_p cmp_n held settle_done cmp_clk settle_go track d
 + cmd_p_hi9 cmd_p_hi8 cmd_p_hi7 cmd_p_hi6 cmd_p_hi5 cmd_p_hi4 cmd_p_hi3 cmd_p_hi2 cmd_p_hi1
 + cmd_p_lo9 cmd_p_lo8 cmd_p_lo7 cmd_p_lo6 cmd_p_lo5 cmd_p_lo4 cmd_p_lo3 cmd_p_lo2 cmd_p_lo1
 + cmd_n_hi9 cmd_n_hi8 cmd_n_hi7 cmd_n_hi6 cmd_n_hi5 cmd_n_hi4 cmd_n_hi3 cmd_n_hi2 cmd_n_hi1
-+ cmd_n_lo9 cmd_n_lo8 cmd_n_lo7 cmd_n_lo6 cmd_n_lo5 cmd_n_lo4 cmd_n_lo3 cmd_n_lo2 cmd_n_lo1
 + high9 high8 high7 high6 high5 high4 high3 high2 high1 high0 eoc ck_update vdd vss sar_sequencer
 
 * Registers clocked by ck_sam, as RTL

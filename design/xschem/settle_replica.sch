@@ -50,44 +50,32 @@ C {lab_pin.sym} 50 240 2 0 {name=l6 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 20 -170 0 0 {name=l7 sig_type=std_logic lab=sp}
 C {lab_wire.sym} 20 170 0 0 {name=l8 sig_type=std_logic lab=sm}
 N 20 0 540 0 {lab=drive}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -190 0 0 {name=MPA model=sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X}
-T {minimum length as the rising
-half's L-inverter, two in series
-so that three units give the wait} 690 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -90 0 0 {name=MPB model=sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X}
-T {as MPA} 690 -104 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 90 0 0 {name=MNA model=sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 spiceprefix=X}
-T {minimum, two in series as
-the falling half's pull-down} 690 160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 190 0 0 {name=MNB model=sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 spiceprefix=X}
-T {as MNA} 690 220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -190 0 0 {name=MPA model=sg13_lv_pmos w=0.3u l=0.315u ng=1 m=1 spiceprefix=X}
+T {width of the rising half's
+L-inverter, one device 0.315 um
+long so that three units give
+the wait with no floating stack
+node} 690 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 90 0 0 {name=MNA model=sg13_lv_nmos w=0.15u l=0.29u ng=1 m=1 spiceprefix=X}
+T {minimum width, one device
+0.29 um long for the falling
+half's wait} 690 160 0 0 0.15 0.15 {}
 N 580 -190 540 -190 {lab=drive}
 N 540 -190 540 -90 {lab=drive}
 N 540 -90 540 0 {lab=drive}
-N 580 -90 540 -90 {lab=drive}
 N 540 0 540 90 {lab=drive}
-N 540 90 540 190 {lab=drive}
-N 540 190 580 190 {lab=drive}
 N 580 90 540 90 {lab=drive}
 N 620 -220 620 -380 {lab=vref}
+N 620 -160 620 0 {lab=ramp}
+N 620 120 620 380 {lab=vss}
 N -240 -380 620 -380 {lab=vref}
-N 620 -160 620 -120 {lab=stack_p}
-N 620 -60 620 0 {lab=ramp}
 N 620 0 620 60 {lab=ramp}
-N 620 120 620 160 {lab=stack_n}
-N 620 220 620 380 {lab=vss}
 N -240 380 620 380 {lab=vss}
 N 620 -190 650 -190 {lab=vref}
 C {lab_pin.sym} 650 -190 2 0 {name=l9 sig_type=std_logic lab=vref}
-N 620 -90 650 -90 {lab=vref}
-C {lab_pin.sym} 650 -90 2 0 {name=l10 sig_type=std_logic lab=vref}
 N 620 90 650 90 {lab=vss}
 C {lab_pin.sym} 650 90 2 0 {name=l11 sig_type=std_logic lab=vss}
-N 620 190 650 190 {lab=vss}
-C {lab_pin.sym} 650 190 2 0 {name=l12 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 540 0 0 0 {name=l13 sig_type=std_logic lab=drive}
-C {lab_wire.sym} 620 -160 0 0 {name=l14 sig_type=std_logic lab=stack_p}
-C {lab_wire.sym} 620 160 0 0 {name=l15 sig_type=std_logic lab=stack_n}
 C {sg13g2_pr/cap_cmim.sym} 760 100 2 0 {name=Cload[2:0] model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
 T {three c0 units, 2.2 um square
 as in the C-DAC, set the wait
