@@ -60,7 +60,7 @@ set num_threads=1
 set xtrtol=7
 save v(ck_sam) v(xadc.cmp_clk) v(xadc.cmp_p) v(xadc.cmp_n) v(xadc.xanalog.topp) v(xadc.xanalog.topn) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 * Run through conversion 1 and the rising edge that registers its code
-tran 0.1n 606n 0 0.05n
+tran 0.1n 606n 0 0.1n
 set wr_singlescale
 set wr_vecnames
 wrdata first_wave.txt v(ck_sam) v(xadc.cmp_clk) v(xadc.cmp_p) v(xadc.cmp_n) v(xadc.xanalog.topp) v(xadc.xanalog.topn) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)

@@ -29,6 +29,11 @@ CLOCK_TAIL = 0.8e-9
 RETRIES = 2
 STOPS = tuple(CLOCK_EDGE + DECISION_TIME * 2**retry for retry in range(RETRIES + 1))
 
+# Each comparison's transient steps at most 40 ps. Without a limit the 10 ps print step sets it; at ss_hot
+# the 40 ps limit gave every trip point of the nominal die identical (to the 61 uV of a fine bisection) at
+# 60% of the CPU time, and 100 ps moved two of them by one bisection step.
+STEP_LIMIT = "40p"
+
 # Every source is set with alter between comparisons, never with alterparam, because alterparam needs a
 # reset, which parses the whole deck again and cost about a quarter of the bench's time. The values here
 # are the ones at the start of a session; each bisection sets its own.
@@ -59,7 +64,7 @@ xloadn loadn outn vdd 0 sg13g2_inv_1
 """
 
 PHASE = """alter @vck[pulse] = [ 0 {supply:g} {edge:.4g} 100p 100p {high:.4g} {period:.4g} ]
-tran 10p {stop:.4g}
+tran 10p {stop:.4g} 0 {step_limit}
 let last = length(v(outp)) - 1
 let d = v(outp)[last] - v(outn)[last]
 if abs(d) gt {half}
@@ -82,7 +87,7 @@ def compare(temp, supply, where):
     del temp  # the session's temperature is set once for each bisection
     half = f"{supply / 2:g}"
     phases = [PHASE.format(supply=supply, edge=CLOCK_EDGE, high=stop + CLOCK_TAIL, period=2 * (stop + CLOCK_TAIL),
-                           stop=stop, half=half, where=where) for stop in STOPS]
+                           stop=stop, step_limit=STEP_LIMIT, half=half, where=where) for stop in STOPS]
     return ("set positive = 0\nset resolved = 0\n" + phases[0]
             + "".join(f"if $resolved eq 0\n{phase}end\n" for phase in phases[1:])
             + f"if $resolved eq 0\necho UNRESOLVED {where}\nquit\nend\n")

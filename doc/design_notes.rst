@@ -257,6 +257,40 @@ bench therefore keeps Gear with 0.1 ns steps, the setting under which the clean 
 corner, and the budget stays missed after these three attempts. CI took 59 minutes on this eight-core
 machine with that setting, inside the 90 minutes that then apply.
 
+Every MOS is evaluated at every time step, so the cost follows the device count. Of the 1,470 MOS of the
+synthesised logic, 768 were its 24 flip-flops, which act once a conversion. The registers clocked by
+ck_sam now run as their RTL in d_cosim behind bridges with the Liberty's delays, and the asynchronous
+sequencer stays transistors (548 MOS, no flip-flop), so the converter holds 1,150 MOS. With Gear and 0.1
+ns steps the five adc corners then took these CPU seconds in ngspice (signoff sim of the adc bench,
+2026-12-25, five corners and two moving-input runs sharing this eight-core machine, tree of 46ea906 with
+the one-device replica): tt 1,796, ss_cold 1,645, ss_hot 1,732, ff_cold 1,981 and ff_hot 1,897, against
+3,270 to 3,633 s in the CI run of 0e66dfb, at 3.7 to 4.0 Newton iterations a point and about 50,000
+points. The limit of 0.1 ns sets most of the points, but it is not what costs: on the moving input, 0.2
+ns steps cut the points by a quarter and raised the iterations a point from 3.6 to 4.3, so the Newton
+iterations fell only 8% (Runs outside CI, Moving input), and the adc run at ff_hot stopped with "timestep
+too small" at 1,444 ns (signoff sim, 2026-12-25). The trapezoidal rule at 0.1 ns took 19 to 30% fewer Newton
+iterations than Gear at every corner and on the moving input, with every latch held and the same levels,
+and the adc bench now uses it. Its CPU seconds in ngspice at the five corners were tt 1,471, ss_cold
+1,511, ss_hot 1,442, ff_cold 1,604 and ff_hot 1,497 (signoff sim of the adc bench, 2026-12-25, with the
+two-high replica, beside seven other simulations). Against the Gear runs, made with the one-device
+replica, a few codes moved by 1 LSB; at ff_cold conversion 30 (ideal 986, 0.37 LSB above its lower
+transition) read 988 against 987 and the DC error rose from 1.08 to 1.92 LSB: with the gain error of about 1.2 LSB at the top of the range (pending, gain_error), that
+input sits 0.4 LSB below the next transition, so the row there has little margin under either rule.
+
+The rest of CI repeated work. The trim bench took 740 CPU seconds at ss_hot for its nine dies, because the
+10 ps print step of each comparison also limited its step; with a 40 ps limit the nominal die's trip
+points at ss_hot came out identical at 60% of the CPU time, and 100 ps moved two of them. The model's
+characterisation ran at each corner in the adc bench's model step, in the model bench and in the noise
+fault's model bench, and its sequencer deck simulated the whole synthesised logic with its flip-flops (93
+s of the model bench's 175 CPU seconds at tt). That deck now simulates the asynchronous sequencer alone,
+with the level that the loop's reset sets, the output registers' pins as the Liberty's capacitances and
+the code read from the high outputs before the rising ck_sam edge; its delays at tt agree within 2 ps with
+the earlier deck's, and eoc within 4 ps (0.265 against 0.269 ns), and the model bench at tt took 118 CPU seconds
+(signoff sim of the model bench, 2026-12-25). The adc and model benches characterise the same netlists at
+the same corner, so the first of them keeps the parameters in build/characterise under a digest of the
+header, the netlist, the subcircuits that the decks include, the corner, the trim code and the
+characterisation's own code, and the second takes them; a fault's copy of the project has its own.
+
 Two ports on one net in the sequencer netlist
 ---------------------------------------------
 
@@ -293,12 +327,40 @@ Floating stack node of the replica
 Cascoding the replica's S-inverter was not enough: with the replica in the stress bench and its input
 toggling, the ff_cold run (1.32 V, level 5) measured 1.503 V across xreplica.xmpb, the upper of the two
 PMOS in series that made the slow pull-up, between ramp and the node between the two devices. With both
-devices off that node floats, and the gate edge of up to 1.48 V couples it above vref. Each series pair
-is now one device of the pair's length (PMOS 0.3/0.315 um, NMOS 0.15/0.29 um), which leaves no floating
-node. Alone on the bench rails at 1.06 and -0.06 times vdd, the rising replica delay is 1.362 ns against
-1.359 ns at ss_hot and 1.040 against 1.023 ns at tt, and the falling one 0.873 against 0.874 ns at
-ss_hot, so the loop keeps its timing. The stress run then gave 1.482 V at ff_cold, on the replica's PMOS
-cascode (signoff sim of the stress bench, 2026-12-24).
+devices off that node floats, and the gate edge of up to 1.48 V couples it above vref.
+
+The first fix made each series pair one device of the pair's length (PMOS 0.3/0.315 um, NMOS 0.15/0.29
+um), matched in delay at tt and ss_hot only. At ss_cold that device waited much less than the pair, so the
+whole converter there ran each conversion about 2.7 ns shorter, level 3 came in time and the loop locked
+on levels 2 and 3 instead of 4 and 5, which left a level gap of 1 against 2 (signoff sim of the adc bench
+at ss_cold, 2026-12-25: eoc 58.5 to 59.6 ns after the sampling edge at level 3, against 61.2 to 62.6 ns
+in the timing sweep). A long device is slowed less at -40 C than two short ones in series. The pull-up
+and pull-down are now two high again (PMOS 0.33/0.13 um, NMOS 0.15/0.13 um), and a keeper on each stack
+node (0.15/0.5 um, gate on ramp) ties the node to its rail while that side is off, so it cannot float.
+
+The replica's rise and fall at level 3 and 5 in the characterisation's settle deck (bench rails from the
+DAC banks, three c0 units; ngspice on the decks of the adc runs, 2026-12-25), in ns:
+
+=================================  =============  =============  =============  =============
+Stage                              ss_cold L3     ss_hot L3      ss_cold L5     ss_hot L5
+=================================  =============  =============  =============  =============
+two high, no cascode (first cut)   1.937 / 0.996  1.701 / 0.973  1.609 / 0.872  1.467 / 0.876
+one long device, cascoded          1.599 / 0.998  1.713 / 1.047  1.381 / 0.911  1.511 / 0.971
+two high with keepers, cascoded    1.837 / 1.090  1.646 / 1.072  1.539 / 0.961  1.430 / 0.971
+=================================  =============  =============  =============  =============
+
+The sum of rise and fall, which the loop waits on each step, is within 0.06 ns of the first cut's at both
+slow corners and both levels. The stress run at ff_cold then gave 1.480 V, on the replica's PMOS cascode
+xreplica.xmcp (signoff sim of the stress bench, 2026-12-25).
+
+Operating point of the sequencer characterisation
+-------------------------------------------------
+
+In the adc run at ss_cold the model step stopped: the characterisation's sequencer deck (the synthesised
+sar_control with the comparator, the DAC banks and the replica) found no operating point, with dynamic and
+true gmin stepping and source stepping all failing, so every row of that corner went unmeasured (signoff
+sim of the adc bench, 2026-12-25). With every node shunted by 1 Gohm instead of 1 Tohm the same deck
+converges, and 1 nA per volt is far below the current of any gate in it.
 
 Metastability of the deoc register
 ----------------------------------

@@ -320,12 +320,14 @@ of the model and in the flow of the logic. Those without a fix stand in the pend
        floats while both are off.
      - serious
      - The S-inverter is cascoded as in dac_driver (0.3/0.45 um PMOS and NMOS pairs, cascode gates on vss
-       and vref), and each two-high pull-up and pull-down is one device as long as the pair (0.3/0.315 um
-       PMOS, 0.15/0.29 um NMOS), at the same delay within 17 ps at tt and ss_hot. The stress bench drives
-       the replica's input ten times from the DAC command edge and names xreplica in its post list.
-     - ``stress`` bench device_stress at every corner (1.482 V at ff_cold before the final run, on the
-       replica's PMOS cascode); tests of the stress measurement on a misspelt instance name and an unknown
-       master.
+       and vref). The pull-up and pull-down stay two high (0.33/0.13 um PMOS, 0.15/0.13 um NMOS), and a
+       keeper on each stack node (0.15/0.5 um, gate on ramp) ties it to its rail while that side is off. One
+       long device instead of each pair, the first fix, waited 0.34 ns less a rising step at ss_cold and
+       moved the slow-cold lock from levels 4 and 5 to 2 and 3 (design notes). The stress bench drives the
+       replica's input ten times from the DAC command edge and names xreplica in its post list.
+     - ``stress`` bench device_stress at every corner (1.480 V at ff_cold, on the replica's PMOS cascode);
+       tests of the stress measurement on a misspelt instance name and an unknown master; the adc bench's
+       level rows at ss_cold.
    * - 44
      - CI could not land on a two-core machine: the clean CI run took 24,493 CPU-s on eight cores, each adc
        corner 55 to 61 CPU-minutes, and 768 of the 1,470 logic MOS were its 24 flip-flops, evaluated at
@@ -335,8 +337,12 @@ of the model and in the flow of the logic. Those without a fix stand in the pend
        ngspice's d_cosim with Icarus, behind bridges with the Liberty's clock-to-Q, transition and pin
        capacitances at the corner's process, with trtol kept at 7; the asynchronous sequencer (548 MOS, no
        flip-flop) stays transistors, and the logic bench and the flow keep the whole RTL. The trim deck
-       sets its sources with alter instead of alterparam and reset, and takes a trip point already
-       bisected under the same conditions from the session before, instead of bisecting it again.
+       sets its sources with alter instead of alterparam and reset, takes a trip point already
+       bisected under the same conditions in an earlier session of the same run, and limits each
+       comparison's step to 40 ps instead of the 10 ps print step. The adc bench uses the trapezoidal rule
+       (19 to 30% fewer Newton iterations at the same 0.1 ns limit). The model's sequencer deck simulates the
+       asynchronous sequencer alone, and the adc and model benches share one characterisation a corner
+       (design notes, CPU time of the whole-converter run).
      - ``.ci/run``'s printed wall and CPU time, the adc bench's cpu_s at every corner, and the two-core
        rehearsal recorded in the README; the adc bench's latch check on the sequencer's 58 latch outputs
        and its failure on a d_cosim that does not load (tests).

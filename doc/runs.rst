@@ -73,6 +73,37 @@ in opposite phase, gives 33.7 fF at tt. The cure is a larger unit (c0 about 15% 
 switch's tracking time constant, the DAC settle and the bank sizing with it) or a smaller input pair;
 neither is made, and the row stands in the pending list.
 
+Moving input
+------------
+
+``make moving_input`` runs the adc bench's deck, with its step setting, on a near-Nyquist sine (31/64 of
+the sampling rate, -0.5 dBFS, so the input moves by up to 15 LSB/ns through every edge) for twelve
+conversions at typical and ss_hot, including the pump start-up. Each run fails on a simulator error, on a
+latch of the sequencer that changes without its set or reset, and on d_cosim that does not load. It fits
+the instant at which the held sample is taken and prints the largest code error at that instant. Runs of
+2026-12-25, each beside six to nine other simulations on this eight-core machine, so their CPU times
+compare only roughly:
+
+==========================================  ======  =======  ===========  ==========  ========  ======
+Setting and tree                            Corner  CPU (s)  Time points  Iterations  Delay     Error
+                                                                          a point     (ns)      (LSB)
+==========================================  ======  =======  ===========  ==========  ========  ======
+Gear, 0.1 ns, 46ea906 (one-device replica)  tt      748      25,264       3.60        -1.6      1
+Gear, 0.1 ns, 46ea906 (one-device replica)  ss_hot  708      22,093       3.69        -3.0      6
+Gear, 0.2 ns, two-high replica              tt      774      19,404       4.31        -1.6      1
+Gear, 0.2 ns, two-high replica              ss_hot  741      17,619       4.34        -3.05     6
+Trapezoidal, 0.1 ns, two-high replica       tt      656      18,838       3.56        -1.6      1
+Trapezoidal, 0.1 ns, two-high replica       ss_hot  669      18,206       3.63        -3.0      6
+==========================================  ======  =======  ===========  ==========  ========  ======
+
+Every run completed with every latch held and ten decisions in each conversion. A run at typical on an
+earlier all-transistor netlist, with Gear and 0.1 ns steps, had stopped with "timestep too small" on the
+rising ck_sam edge at 901 ns; with the registers in d_cosim the same setting carries the moving input
+through every edge. At ss_hot the code error at the fitted instant alternates in sign from one conversion
+to the next (-5 to +6 LSB) as the slope of the input does, and at typical it stays within 1 LSB; the run
+checks the step setting, and comparing the transistors with the model on the same sampling instants is
+not part of it.
+
 Mismatch run
 ------------
 

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import adc
+from measure import adc, liberty
 from measure.waves import WaveError, crossings, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -653,8 +653,8 @@ def settle_figures(found):
 
 # Sequencer
 
-# One conversion of the sequencer on fixed input edges. en rises while ck_sam is high, ck_sam falls and
-# held rises. Each bit then runs the cycle that the comparator and the replica make in the macro, in two
+# One conversion of the sequencer on fixed input edges. enabled rises while ck_sam is high, ck_sam falls
+# and held rises. Each bit then runs the cycle that the comparator and the replica make in the macro, in two
 # steps: one comparator output rises, together with settle_done falling for the bit before, and
 # DECIDE_GAP later settle_done rises together with the output falling. The next bit follows SETTLE_GAP
 # later. Edges that come together drive separate paths of the sequencer, so each delay is still timed
@@ -672,8 +672,11 @@ SEQUENCE_STEP = 0.1e-9
 SEQUENCE_WAVE = "sequencer_wave.txt"
 SEQUENCE_PATH = ("xcontrol",)
 
-# Deciding output of bits 9 to 0, whose code the output registers must hold at the end, and the two DAC
-# commands that each decision moves
+# The level that the loop's reset sets (level 3), as the comparator's banks see it
+SEQUENCE_LEVEL = {"level3": 0, "level2": 0, "level1": 1, "level0": 1}
+
+# Deciding output of bits 9 to 0, whose code the high outputs must hold before the rising ck_sam edge,
+# and the two DAC commands that each decision moves
 SEQUENCE_SIDES = "pnpnpnpnpn"
 SEQUENCE_CODE = int(SEQUENCE_SIDES.replace("p", "1").replace("n", "0"), 2)
 COMMANDS = {"p": (("p_hi", "fall"), ("n_lo", "rise")), "n": (("p_lo", "rise"), ("n_hi", "fall"))}
@@ -717,10 +720,16 @@ def sequencer_sources(vdd):
     for bit, side in zip(range(9, -1, -1), SEQUENCE_SIDES):
         toggles[side] += [decided_at(bit), decided_at(bit) + DECIDE_GAP]
     settle = [decided_at(bit) + DECIDE_GAP + offset for bit in range(9, -1, -1) for offset in (0, SETTLE_GAP)]
-    return {"ck_sam": _pwl([SEQUENCE_SAMPLE, end], vdd, vdd), "en": _pwl([SEQUENCE_ENABLE], 0, vdd),
+    return {"ck_sam": _pwl([SEQUENCE_SAMPLE, end], vdd, vdd), "enabled": _pwl([SEQUENCE_ENABLE], 0, vdd),
             "held": _pwl([SEQUENCE_HELD, end + SETTLE_GAP / 2], 0, vdd),
             "cmp_p": _pwl(toggles["p"], 0, vdd), "cmp_n": _pwl(toggles["n"], 0, vdd),
-            "settle_done": _pwl(settle, 0, vdd), "deoc": "0"}
+            "settle_done": _pwl(settle, 0, vdd)}
+
+
+def high_output(bit):
+    """The net of a high output in the sequencer deck: for bits 9 to 1 it is the negative side's lo
+    command, as in the macro."""
+    return f"cmd_n_lo{bit}" if bit else "high0"
 
 
 def sequencer_names():
@@ -749,7 +758,8 @@ def _delay(name, edges, after, half):
 
 def sequencer_measures(vdd):
     """Control lines that time every edge of the sequencer from the input edge that causes it, each from
-    half a gap before that edge, and read the output registers at the end."""
+    half a gap before that edge, and read the code from the high outputs just before the rising ck_sam edge,
+    where the output register takes it."""
     half, end = vdd / 2, decided_at(-1)
     lines = [_delay("start", EDGES["start"], 0.0, half)]
     for bit, side in zip(range(9, -1, -1), SEQUENCE_SIDES):
@@ -767,19 +777,20 @@ def sequencer_measures(vdd):
         lines.append(_delay(f"reset_b{bit}", EDGES["reset"], settled, half))
         lines.append(_delay(f"arm_b{bit}", EDGES["arm"], decided_at(bit - 1) - SETTLE_GAP / 2, half))
     for bit in range(9, -1, -1):
-        lines.append(f"meas tran value_dout{bit} find v(dout{bit}) at={(end + SEQUENCE_TAIL - 0.5e-9) * 1e9:.4g}n\n"
+        lines.append(f"meas tran value_dout{bit} find v({high_output(bit)}) at={(end - SETTLE_GAP / 4) * 1e9:.4g}n\n"
                      f"echo \"char dout{bit} = $&value_dout{bit}\"")
     return lines
 
 
-def sequencer_deck(header, netlist, vdd, saved=()):
-    """The synthesised sequencer on fixed input edges, its outputs on the blocks that they drive in the macro.
+def sequencer_deck(header, netlist, vdd, pins, saved=()):
+    """The synthesised asynchronous sequencer on fixed input edges, its outputs on the blocks that they drive
+    in the macro, and the output registers' pins as the Liberty's capacitances (pins: clock_pf, data_pf).
     saved adds vectors to the waveform table, which holds the clock, cmp_clk, settle_go and eoc."""
     stop = decided_at(-1) + SEQUENCE_TAIL
     commands = {name: [f"cmd_{name}{bit}" for bit in range(9, 0, -1)] for name in ("p_hi", "p_lo", "n_hi", "n_lo")}
-    outputs = [f"dout{bit}" for bit in range(9, -1, -1)]
-    vectors = [f"v({name})" for name in ("ck_sam", "en", "held", "cmp_p", "cmp_n", "settle_done", "cmp_clk",
-                                         "settle_go", "eoc", "load_p", *sum(commands.values(), []), *outputs)]
+    highs = [high_output(bit) for bit in range(9, -1, -1)]
+    vectors = [f"v({name})" for name in ("ck_sam", "enabled", "held", "cmp_p", "cmp_n", "settle_done", "cmp_clk",
+                                         "settle_go", "eoc", "load_p", *sum(commands.values(), []), "high0")]
     wave = list(dict.fromkeys(["v(ck_sam)", *SEQUENCE_RISES, *saved]))
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                "save " + " ".join(dict.fromkeys([*vectors, *saved])),
@@ -789,8 +800,13 @@ def sequencer_deck(header, netlist, vdd, saved=()):
                         f"{'sg13g2_buf_4' if name in ('ck_sam', 'en') else 'sg13g2_buf_1'}"
                         for name, source in sequencer_sources(vdd).items())
     gates = "\n".join(f"xset{k} set{k} vss in vdd vss sg13g2_nand2_1" for k in range(10))
-    loads = "\n".join(f"cload_{name} {name} 0 5f" for name in (*outputs, "eoc", "late", "level3", "level2", "level1",
-                                                                 "level0"))
+    levels = "\n".join(f"v{name} {name} 0 {vdd * high:g}" for name, high in SEQUENCE_LEVEL.items())
+    # The 24 output registers: ck_sam clocks 13 of them, ck_update 11, and each high output and eoc
+    # reaches one data pin. eoc is also an output of the macro, with the 5 fF of the whole-converter bench.
+    registers = "\n".join([f"cclock_sam ck_sam 0 {13 * pins['clock_pf']:.5g}p",
+                           f"cclock_update ck_update 0 {11 * pins['clock_pf']:.5g}p",
+                           *(f"cdata_{name} {name} 0 {pins['data_pf']:.5g}p" for name in (*highs, "eoc")),
+                           "cload_eoc eoc 0 5f"])
     return ("sequencer delays in the decision cycle\n"
             + includes(header, netlist, "comparator_core.spice", "dac_banks.spice", "cdac_side.spice") + f"""
 * supplies and trim code 16
@@ -807,10 +823,12 @@ vt0 trim0 0 0
 * their fan-out
 {drivers}
 
-* sequencer
-xcontrol ck_sam en cmp_p cmp_n deoc held settle_done cmp_clk settle_go track dac_fire
-+ {' '.join(sum(commands.values(), []))}
-+ {' '.join(outputs)} eoc late level3 level2 level1 level0 vdd 0 sar_control
+* asynchronous sequencer, its high outputs on the negative side's lo commands as in the macro, and the level
+* that the loop's reset sets
+xcontrol ck_sam enabled cmp_p cmp_n held settle_done cmp_clk settle_go track dac_fire
++ {' '.join(commands['p_hi'] + commands['p_lo'] + commands['n_hi'])}
++ {' '.join(highs)} eoc ck_update vdd 0 sar_sequencer
+{levels}
 
 * comparator with its banks on the clock, deciding for load_p
 vtopp topp 0 {0.5 + LOAD_INPUT / 2:g}
@@ -851,7 +869,7 @@ xhold sense track held_detector vdd 0 hold_detector
 xdelay eoc deoc_line vdd 0 delay_line
 xdeoc_load deoc_q vdd deoc_line vdd vdd 0 sg13g2_dfrbpq_1
 
-* wire estimates as in the macro, and 5 fF on each output of the macro
+* wire estimates as in the macro, and the output registers' pins
 cwire_cmp_p cmp_p 0 3f
 cwire_cmp_n cmp_n 0 3f
 cwire_cmp_clk cmp_clk 0 3f
@@ -862,15 +880,30 @@ cwire_replica replica_done 0 5f
 cwire_vddb vddb 0 20f
 cwire_vssb vssb 0 20f
 cwire_sense sense 0 6f
-{loads}
+{registers}
 
-* Shunt the floating rails and top plates so that the operating point converges. Run at reltol 1e-3
-* with the step limited to 0.1 ns, as the whole-converter testbench does, which times the conversions
-* that the model is compared with. The register check fails a run in which a register is upset.
-.options rshunt=1e12 reltol=1e-3
+* Shunt the floating rails and top plates so that the operating point converges: at 1 Tohm it failed
+* at ss_cold, gmin and source stepping included, and 1 Gohm (1 nA per volt) is far below any gate's
+* current. Run at reltol 1e-3 with the step limited to 0.1 ns, as the whole-converter testbench does,
+* which times the conversions that the model is compared with. The latch check fails a run in which a
+* decision latch changes without its set or reset.
+.options rshunt=1e9 reltol=1e-3
 
 .control
 """ + "\n".join(control) + "\n.endc\n.end\n")
+
+
+def register_pins(corner):
+    """Clock and data pin capacitances (pF) of the output registers' cell in the Liberty of the corner's
+    process."""
+    try:
+        path = liberty.library_path(corner.split("_")[0])
+        timing = liberty.register_timing(path.read_text())
+    except WaveError as error:
+        raise CharacteriseError(str(error)) from None
+    except FileNotFoundError:
+        raise CharacteriseError(f"no standard-cell Liberty at {path}") from None
+    return {"clock_pf": timing["clock_pf"], "data_pf": timing["data_pf"]}
 
 
 def sequencer_figures(found, vdd):
@@ -1000,18 +1033,19 @@ def characterise(folder, header, netlist, corner_env, trim_code=16):
         raise CharacteriseError("the delay-line delay is not positive")
     params["td_ns"] = found["td"] * 1e9
 
-    # Sequencer, with its flip-flops checked against their clock edges
+    # Sequencer, with its decision latches checked against their set and reset
     try:
-        registers = adc.registers(sequencer_deck(header, netlist, vdd) + Path(netlist).read_text(),
-                                  stdcells().read_text(), path=SEQUENCE_PATH)
+        pins = register_pins(params["corner"])
+        latches = adc.latches(sequencer_deck(header, netlist, vdd, pins) + Path(netlist).read_text(),
+                              stdcells().read_text(), path=SEQUENCE_PATH)
     except (OSError, WaveError) as error:
         raise CharacteriseError(f"sequencer: {error}") from None
-    log = run(folder, "sequencer", sequencer_deck(header, netlist, vdd, adc.saved_vectors(registers)))
+    log = run(folder, "sequencer", sequencer_deck(header, netlist, vdd, pins, adc.saved_vectors(latches)))
     params.update(sequencer_figures(figures(log, sequencer_names(), "sequencer"), vdd))
     try:
         wave = read_wrdata(Path(folder) / SEQUENCE_WAVE)
         check_sequence(wave, vdd)
-        adc.check_registers(wave, registers, vdd)
+        adc.check_latches(wave, latches, vdd)
     except WaveError as error:
         raise CharacteriseError(f"sequencer: {error}") from None
 
@@ -1032,11 +1066,14 @@ def _uncommented(path):
                      if not line.lstrip().startswith("*")).encode()
 
 
-def shared_key(header, netlist, corner_env, trim_code):
+def shared_key(header, netlist, corner_env, trim_code, spice=SPICE):
     """Digest of the inputs of a characterisation: header and netlist without their comment lines (which
-    name the bench), corner, trim code and this code."""
+    name the bench), the subcircuits under spice that the decks include, corner, trim code and this code."""
     digest = hashlib.sha256()
-    for part in (_uncommented(header), _uncommented(netlist), Path(__file__).read_bytes(),
+    included = [path.name.encode() + b"\n" + path.read_bytes() for path in sorted(Path(spice).glob("*.spice"))]
+    if not included:
+        raise CharacteriseError(f"no subcircuits under {spice}")
+    for part in (_uncommented(header), _uncommented(netlist), *included, Path(__file__).read_bytes(),
                  json.dumps([corner_values(corner_env), int(trim_code)], sort_keys=True).encode()):
         digest.update(len(part).to_bytes(8, "big") + part)
     return digest.hexdigest()

@@ -460,18 +460,52 @@ def test_check_sequence():
             ch.check_sequence(sequence_wave(pulses), VDD)
 
 
-def test_sequencer_registers_found_in_the_deck():
-    print("finding the flip-flops of a stand-in sequencer in the deck")
-    deck = ch.sequencer_deck("header.spice", "netlist.spice", VDD)
-    ports = re.search(r"(?ms)^xcontrol (.*?) sar_control$", deck)[1].replace("\n+", " ").split()
-    flops = "\n".join(f"x{name} {name} ck_sam d{name} en vdd vss sg13g2_dfrbpq_1" for name in
-                      [*(f"dout{bit}" for bit in range(9, -1, -1)), "late", "level3", "level2", "level1", "level0"])
-    standin = f".subckt sar_control {' '.join(ports[:-2])} vdd vss\n{flops}\nxstate state ck_update d en vdd vss " \
-              "sg13g2_dfrbpq_1\n.ends\n"
-    found = adc.registers(deck + standin, (CASES / "register_cells.spice").read_text(), path=ch.SEQUENCE_PATH)
-    vectors = adc.saved_vectors(found)
-    assert "v(dout9)" in vectors and "v(level0)" in vectors and "v(en)" in vectors
-    assert "v(xcontrol.state)" in vectors and "v(xcontrol.ck_update)" in vectors
-    assert len(found) == 16
+PINS = {"clock_pf": 0.0025, "data_pf": 0.0013}
+
+
+def test_sequencer_latches_found_in_the_deck():
+    print("finding the decision latches of a stand-in sequencer in the deck")
+    deck = ch.sequencer_deck("header.spice", "netlist.spice", VDD, PINS)
+    ports = re.search(r"(?ms)^xcontrol (.*?) sar_sequencer$", deck)[1].replace("\n+", " ").split()
+    standin = (f".subckt sar_sequencer {' '.join(ports[:-2])} vdd vss\n"
+               "x1 q set_b q_b vdd vss sg13g2_nand2_1\nx2 q_b q reset_b vdd vss sg13g2_nand2_1\n.ends\n")
+    found = adc.latches(deck + standin, (CASES / "register_cells.spice").read_text(), path=ch.SEQUENCE_PATH)
+    assert sorted((one.net, one.enable) for one in found) == [("v(xcontrol.q)", "v(xcontrol.set_b)"),
+                                                               ("v(xcontrol.q_b)", "v(xcontrol.reset_b)")]
     with pytest.raises(WaveError):
-        adc.registers(deck, (CASES / "register_cells.spice").read_text(), path=ch.SEQUENCE_PATH)
+        adc.latches(deck, (CASES / "register_cells.spice").read_text(), path=ch.SEQUENCE_PATH)
+
+
+def test_sequencer_deck_wiring():
+    print("checking the sequencer deck's ports, level, register pins and high outputs")
+    deck = ch.sequencer_deck("header.spice", "netlist.spice", VDD, PINS)
+    ports = re.search(r"(?ms)^xcontrol (.*?) sar_sequencer$", deck)[1].replace("\n+", " ").split()
+    assert ports[:10] == ["ck_sam", "enabled", "cmp_p", "cmp_n", "held", "settle_done", "cmp_clk", "settle_go",
+                          "track", "dac_fire"]
+    # the high outputs of bits 9 to 1 are the negative side's lo commands, then high0, eoc and ck_update
+    assert ports[37:50] == [*(f"cmd_n_lo{bit}" for bit in range(9, 0, -1)), "high0", "eoc", "ck_update", "vdd"]
+    assert "sar_control" not in deck and "deoc_source" not in deck
+    # level 3, the loop's reset level
+    for name, value in (("level3", 0), ("level2", 0), ("level1", VDD), ("level0", VDD)):
+        assert f"v{name} {name} 0 {value:g}\n" in deck
+    assert "cclock_sam ck_sam 0 0.0325p" in deck and "cclock_update ck_update 0 0.0275p" in deck
+    assert deck.count(" 0 0.0013p") == 11
+    # the code is read from the high outputs before the rising ck_sam edge, not after it
+    end = ch.decided_at(-1)
+    for line in ch.sequencer_measures(VDD):
+        if line.startswith("meas tran value_dout"):
+            bit = int(line.split()[2][len("value_dout"):])
+            assert f"v({'cmd_n_lo' if bit else 'high'}{bit})" in line
+            at = float(line.split("at=")[1].split("n")[0]) * 1e-9
+            assert ch.decided_at(0) + ch.DECIDE_GAP < at < end
+
+
+def test_register_pins_from_the_liberty(monkeypatch, tmp_path):
+    print("reading the register pins of the slow Liberty, and failing on a process or a file that is missing")
+    pins = ch.register_pins("ss_hot")
+    assert 0.0005 < pins["data_pf"] < pins["clock_pf"] < 0.01
+    with pytest.raises(ch.CharacteriseError, match="no standard-cell Liberty"):
+        ch.register_pins("nokit_hot")
+    monkeypatch.setattr(ch.liberty, "library_path", lambda process: tmp_path / "missing.lib")
+    with pytest.raises(ch.CharacteriseError, match="no standard-cell Liberty at"):
+        ch.register_pins("ss_hot")

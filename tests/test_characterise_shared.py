@@ -29,6 +29,20 @@ def test_key_ignores_comments_only(inputs, tmp_path):
     assert chars.shared_key(header, netlist, ENV, 16) != first
 
 
+def test_key_follows_the_included_subcircuits(inputs, tmp_path):
+    print("checking that the key changes with a subcircuit that the decks include, and fails without any")
+    header, netlist = inputs
+    spice = tmp_path / "spice"
+    spice.mkdir()
+    (spice / "comparator_core.spice").write_text(".subckt comparator_core a\nr1 a 0 1k\n.ends\n")
+    first = chars.shared_key(header, netlist, ENV, 16, spice=spice)
+    assert chars.shared_key(header, netlist, ENV, 16, spice=spice) == first
+    (spice / "comparator_core.spice").write_text(".subckt comparator_core a\nr1 a 0 2k\n.ends\n")
+    assert chars.shared_key(header, netlist, ENV, 16, spice=spice) != first
+    with pytest.raises(chars.CharacteriseError):
+        chars.shared_key(header, netlist, ENV, 16, spice=tmp_path / "empty")
+
+
 def test_second_run_takes_the_kept_parameters(inputs, tmp_path, monkeypatch):
     print("checking that a second characterisation of the same inputs runs nothing and gets the same values")
     header, netlist = inputs

@@ -24,7 +24,7 @@ def test_deck_keeps_the_step_setting():
     lines = deck.splitlines()
     assert "vinput_p input_p 0 sin(0.5 0.472 4843750)" in lines
     assert "vinput_n input_n 0 sin(0.5 -0.472 4843750)" in lines
-    assert "tran 0.5n 1710n 0 0.05n" in lines
+    assert "tran 0.5n 1710n 0 0.1n" in lines
     assert not any(line.startswith("meas tran supply_avg") for line in lines)
     # Every other line of the adc bench stays, among them its tolerances and step controls
     kept = [line for line in ADC_DECK.splitlines()
@@ -36,8 +36,8 @@ def test_deck_keeps_the_step_setting():
 
 @pytest.mark.parametrize("change, message", [
     (("vinput_p input_p 0 pwl\n", "vinput_p input_p 0 dc 0.5\n"), "0 stepped sources of input_p"),
-    (("tran 0.5n 3710n 0 0.05n", "tran 0.5n 3710n"), "0 tran lines with a maximum step"),
-    (("tran 0.5n 3710n 0 0.05n", "tran 0.5n 3710n 0 0.05n\ntran 0.5n 10n 0 0.05n"), "2 tran lines"),
+    (("tran 0.5n 3710n 0 0.1n", "tran 0.5n 3710n"), "0 tran lines with a maximum step"),
+    (("tran 0.5n 3710n 0 0.1n", "tran 0.5n 3710n 0 0.1n\ntran 0.5n 10n 0 0.1n"), "2 tran lines"),
     (("meas tran supply_avg", "meas tran other"), "0 supply_avg lines"),
 ])
 def test_garbled_deck_fails(change, message):

@@ -211,7 +211,7 @@ def test_every_comparison_checks_its_outputs():
     assert text.count("if abs(d) gt 0.54\n") == 15 and "if d gt 0\nset positive = 1" in text
     assert text.count("quit") == 5
     for stop in ("2.2e-09", "4.1e-09", "7.9e-09"):
-        assert text.count(f"tran 10p {stop}\n") == 5
+        assert text.count(f"tran 10p {stop} 0 40p\n") == 5
     # The clock stays high 0.8 ns past each phase's end, at the session's supply
     assert text.count("alter @vck[pulse] = [ 0 1.08 3e-10 100p 100p 3e-09 6e-09 ]") == 5
     assert text.count("alter @vck[pulse] = [ 0 1.08 3e-10 100p 100p 8.7e-09 1.74e-08 ]") == 5

@@ -50,32 +50,69 @@ C {lab_pin.sym} 50 240 2 0 {name=l6 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 20 -170 0 0 {name=l7 sig_type=std_logic lab=sp}
 C {lab_wire.sym} 20 170 0 0 {name=l8 sig_type=std_logic lab=sm}
 N 20 0 540 0 {lab=drive}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -190 0 0 {name=MPA model=sg13_lv_pmos w=0.3u l=0.315u ng=1 m=1 spiceprefix=X}
-T {width of the rising half's
-L-inverter, one device 0.315 um
-long so that three units give
-the wait with no floating stack
-node} 690 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 90 0 0 {name=MNA model=sg13_lv_nmos w=0.15u l=0.29u ng=1 m=1 spiceprefix=X}
-T {minimum width, one device
-0.29 um long for the falling
-half's wait} 690 160 0 0 0.15 0.15 {}
-N 580 -190 540 -190 {lab=drive}
-N 540 -190 540 -90 {lab=drive}
-N 540 -90 540 0 {lab=drive}
-N 540 0 540 90 {lab=drive}
-N 580 90 540 90 {lab=drive}
-N 620 -220 620 -380 {lab=vref}
-N 620 -160 620 0 {lab=ramp}
-N 620 120 620 380 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -250 0 0 {name=MPA model=sg13_lv_pmos w=0.33u l=0.13u ng=1 m=1 spiceprefix=X}
+T {two-high pull-up of the rising
+half's L-inverter, 0.33 um so that
+three units give the wait; one long
+device instead waited 0.3 ns less
+at ss -40 C and 0.04 ns more at 105 C} 690 -330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -130 0 0 {name=MPB model=sg13_lv_pmos w=0.33u l=0.13u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 130 0 0 {name=MNA model=sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 spiceprefix=X}
+T {two-high pull-down, minimum
+width, for the falling half's wait} 690 160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MNB model=sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 spiceprefix=X}
+N 580 -250 540 -250 {lab=drive}
+N 580 -130 540 -130 {lab=drive}
+N 540 -250 540 -130 {lab=drive}
+N 540 -130 540 0 {lab=drive}
+N 540 0 540 130 {lab=drive}
+N 540 130 540 250 {lab=drive}
+N 580 130 540 130 {lab=drive}
+N 580 250 540 250 {lab=drive}
+N 620 -280 620 -380 {lab=vref}
 N -240 -380 620 -380 {lab=vref}
-N 620 0 620 60 {lab=ramp}
+N 620 -220 620 -160 {lab=stack_p}
+N 620 -100 620 0 {lab=ramp}
+N 620 0 620 100 {lab=ramp}
+N 620 160 620 220 {lab=stack_n}
+N 620 280 620 380 {lab=vss}
 N -240 380 620 380 {lab=vss}
-N 620 -190 650 -190 {lab=vref}
-C {lab_pin.sym} 650 -190 2 0 {name=l9 sig_type=std_logic lab=vref}
-N 620 90 650 90 {lab=vss}
-C {lab_pin.sym} 650 90 2 0 {name=l11 sig_type=std_logic lab=vss}
+N 620 -250 650 -250 {lab=vref}
+C {lab_pin.sym} 650 -250 2 0 {name=l9 sig_type=std_logic lab=vref}
+N 620 -130 650 -130 {lab=vref}
+C {lab_pin.sym} 650 -130 2 0 {name=l10 sig_type=std_logic lab=vref}
+N 620 130 650 130 {lab=vss}
+C {lab_pin.sym} 650 130 2 0 {name=l11 sig_type=std_logic lab=vss}
+N 620 250 650 250 {lab=vss}
+C {lab_pin.sym} 650 250 2 0 {name=l12 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 540 0 0 0 {name=l13 sig_type=std_logic lab=drive}
+C {lab_wire.sym} 620 -190 0 0 {name=l14 sig_type=std_logic lab=stack_p}
+C {lab_wire.sym} 620 190 0 0 {name=l15 sig_type=std_logic lab=stack_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -250 0 0 {name=MKP model=sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 spiceprefix=X}
+T {keeper: holds stack_p at vref
+while ramp is low, so the node
+between two off devices cannot
+float past vref; weak and short
+enough to load ramp lightly} 990 -330 0 0 0.15 0.15 {}
+N 920 -280 920 -310 {lab=vref}
+C {lab_pin.sym} 920 -310 0 0 {name=l30 sig_type=std_logic lab=vref}
+N 920 -220 920 -190 {lab=stack_p}
+C {lab_pin.sym} 920 -190 0 0 {name=l31 sig_type=std_logic lab=stack_p}
+N 880 -250 850 -250 {lab=ramp}
+C {lab_pin.sym} 850 -250 0 0 {name=l32 sig_type=std_logic lab=ramp}
+N 920 -250 950 -250 {lab=vref}
+C {lab_pin.sym} 950 -250 2 0 {name=l33 sig_type=std_logic lab=vref}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=MKN model=sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 spiceprefix=X}
+T {keeper: holds stack_n at vss
+while ramp is high, as MKP} 990 220 0 0 0.15 0.15 {}
+N 920 220 920 190 {lab=stack_n}
+C {lab_pin.sym} 920 190 0 0 {name=l34 sig_type=std_logic lab=stack_n}
+N 920 280 920 310 {lab=vss}
+C {lab_pin.sym} 920 310 0 0 {name=l35 sig_type=std_logic lab=vss}
+N 880 250 850 250 {lab=ramp}
+C {lab_pin.sym} 850 250 0 0 {name=l36 sig_type=std_logic lab=ramp}
+N 920 250 950 250 {lab=vss}
+C {lab_pin.sym} 950 250 2 0 {name=l37 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 760 100 2 0 {name=Cload[2:0] model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
 T {three c0 units, 2.2 um square
 as in the C-DAC, set the wait
@@ -131,3 +168,4 @@ T {Replica settle stage} -240 -700 0 0 0.4 0.4 {}
 T {A slow copy of the bit 9 driver. Its S-inverter on the DAC bank rails drives an L-inverter between vref and vss into c0 units,} -240 -640 0 0 0.2 0.2 {}
 T {so the wait follows the level, the corner and the temperature as the DAC settling does. out follows in after the wait on both edges.} -240 -610 0 0 0.2 0.2 {}
 T {The S-inverter is cascoded as in the DAC driver, MCP gated by vss and MCN by vref, so that no device sits across both bank rails.} -240 -580 0 0 0.2 0.2 {}
+T {The L-inverter is two high on each side, and keepers tie each stack node to its rail while that side is off.} -240 -550 0 0 0.2 0.2 {}

@@ -125,6 +125,8 @@ one corner. These targets run outside CI and record their results in the documen
 | `make first_compare` | conversion 1 on a fast ramp at ss_cold and ss_hot | Runs outside CI |
 | `make crossings` | every block bench at the crossings of the supply, temperature and passive ranges | Runs outside CI |
 | `make mismatch_adc` | the whole converter at typical on a mismatch sample with its trim code | Runs outside CI |
+| `make moving_input` | the whole converter at typical and ss_hot on a moving near-Nyquist sine, with the adc bench's step setting | Runs outside CI |
+| `make flop_resolution` | the resolution time of the deoc register's flip-flop at tt and ss_hot | Design notes |
 | `make flow` | the stock OpenROAD flow of the logic | the flow bench's figures |
 | `make linearity RUN=...` | full-scale DNL and INL of the model from each corner's parameters | datasheet |
 | `make spectrum RUN=...` | a 16,384-conversion near-Nyquist record of the model at each corner | datasheet |
