@@ -30,7 +30,7 @@ def test_deck_keeps_the_step_setting():
     kept = [line for line in ADC_DECK.splitlines()
             if not line.startswith(("vinput_", "+ ", "tran ", "meas tran supply_avg", "wrdata "))]
     assert [line for line in lines if line in kept] == kept
-    for setting in (".options rshunt=1e12 reltol=1e-3", "set xtrtol=7", "set num_threads=1"):
+    for setting in (".options rshunt=1e12 reltol=1e-3 method=trap", "set xtrtol=7", "set num_threads=1"):
         assert setting in lines
 
 
