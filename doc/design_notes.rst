@@ -291,6 +291,12 @@ the same corner, so the first of them keeps the parameters in build/characterise
 header, the netlist, the subcircuits that the decks include, the corner, the trim code and the
 characterisation's own code, and the second takes them; a fault's copy of the project has its own.
 
+The clean CI run of commit 89d8188, made under ``taskset -c 0,1`` on this machine as a two-core machine,
+took 5,670 s wall and 10,836 CPU seconds, against 120 minutes and 12,000 s, and each adc corner 1,167 to
+1,308 CPU seconds in ngspice (tt 1,258, ss_cold 1,308, ss_hot 1,167, ff_cold 1,307, ff_hot 1,238) against
+25 CPU-minutes. The trapezoidal figures above, made beside seven other simulations, are 16 to 24% higher
+than these, which ran two at a time.
+
 Two ports on one net in the sequencer netlist
 ---------------------------------------------
 

@@ -23,17 +23,24 @@ drivers, so slow silicon gets a wider supply span and fast silicon rests unboost
 ## Status
 
 Every block is drawn as a schematic, and the whole converter is simulated with every analog block and
-the sequencer as transistors. The sequencer starts each conversion when a hold detector sees both
-sampling switches off, and times each DAC step on a replica driver stage on the DAC bank rails. The
-level loop updates its level before the next sampling edge and holds a pair of levels once it has
-reversed twice between them. The adc bench runs at reltol 1e-3 with the step limited to 0.1 ns, and a
-register check fails any run in which a flip-flop output moves away from its clock edge.
+the asynchronous sequencer (decision latches, arming gates, comparator clock gate, replica handshake) as
+transistors. The registers clocked by ck_sam (en register, output register, level loop) run as their RTL
+in ngspice's d_cosim behind bridges with the Liberty's delays and pin capacitances. The sequencer starts
+each conversion when a hold detector sees both sampling switches off, and times each DAC step on a
+replica driver stage on the DAC bank rails. The level loop updates its level eight delay cells after the
+sampling edge and holds a pair of levels once it has reversed twice between them. The adc bench runs at
+reltol 1e-3 with the trapezoidal rule and the step limited to 0.1 ns, and a latch check fails any run in
+which one of the sequencer's 58 latch outputs changes without its set or reset.
 
-In the clean CI run of commit c0daa5d (2026-12-24, 4,079 s wall on eight cores) every corner converted
-all 32 conversions with every bit in time and DC errors of 0.83 to 1.25 LSB; typical and fast rest at
-level 1 and both slow corners dither between levels 4 and 5. The model's SNDR is 60.3 to 61.1 dB and its
-codes agree with the transistors within 1 LSB at every corner. signoff/core.toml ended SIGNOFF PASS and
-signoff/bresar.toml SIGNOFF OPEN, failing only on the gain error and the noise fault, both pending.
+In the clean CI run of commit 89d8188 (2026-12-25, made under `taskset -c 0,1` as a two-core machine:
+5,670 s wall, 10,836 CPU seconds) every corner converted all 32 conversions with every bit in time and DC
+errors of 0.75 to 1.92 LSB (ff_cold the worst, against 2); typical and fast rest at level 1 and both slow
+corners dither between levels 4 and 5, so both level gaps are 3. Each adc corner took 1,167 to 1,308 CPU
+seconds in ngspice. The model's SNDR is 60.3 to 61.1 dB and its codes agree with the transistors within 1
+LSB at every corner. signoff/core.toml ended SIGNOFF PASS. signoff/bresar.toml ended SIGNOFF OPEN, which
+is not a sign-off: it fails only on the gain error row and the noise fault, both in signoff/pending. The
+largest lv device voltage is 1.4994 V at ss_cold and 1.32 V, on the replica's S-inverter NMOS between its
+input and the sinker rail, inside the 1.5 V limit by less than 1 mV.
 
 The comparator, booster, sinker and delay line are drawn by one KLayout script and pass DRC, LVS and
 extraction in the core configuration, where the extracted comparator decides in 1.66 and 1.72 ns at
@@ -45,59 +52,62 @@ bench runs the sequencer's RTL around it. The logic goes through the stock OpenR
 violation and positive slack at the slow and fast corners.
 
 What does not work: the gain error at 15/16 of full scale is up to 1.21 LSB against 1, the level moves
-the conversion time less than the architecture plans (T(1)/T(5) of 1.11 and 1.08 at the slow corners),
-the planted noise fault does not bring the SNDR below its limit, each adc corner costs about an hour of
-CPU, and the raw comparator offset sigma is 4.29 mV against 4 mV. Every open item is listed in
-`signoff/pending`, which CI prints. The datasheet is doc/datasheet.rst.
+the conversion time less than the architecture plans (T(1)/T(5) of 1.11 and 1.08 at the slow corners in
+the timing sweep), the planted noise fault does not bring the SNDR below its limit, and the raw
+comparator offset sigma is 4.29 mV against 4 mV. The converter is not yet simulated on its drawn core.
+Every open item is listed in `signoff/pending`, which CI prints. The datasheet is doc/datasheet.rst.
 
 ## Results
 
-The first table is the spec/table.md that `signoff run signoff/bresar.toml` wrote when `.ci/run` ran on a clean clone of commit 0e66dfb on 2026-12-24, before the pending list was brought up to date with it, and the second is that of `signoff run signoff/core.toml` in the same run. Figures come from the schematic, except those of the booster and sinker, which are extracted from their drawn layouts. Empty cells are rows that were not measured, because a run stopped or the bench is not built yet.
+The first table is the spec/table.md that `signoff run signoff/bresar.toml` wrote when `.ci/run` ran on a clean clone of commit 89d8188 on 2026-12-25 under `taskset -c 0,1`, and the second is that of `signoff run signoff/core.toml` in the same run. Figures come from the schematic, except those of the booster and sinker, which are extracted from their drawn layouts, and the second table's, which come from the drawn comparator, booster, sinker and delay line.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole converter on transistors, typical corner: worst DC code error over conversions 21 to 32, offset removed | at most 2 | 1.0833 | LSB | tt | 1.0833 | 1.0833 | met on the schematic |
-| after lock (conversions 21 to 32), DC codes within 2 LSB of ideal excluding offset (transistors, extracted core) | at most 2 | 1.25 | LSB | ff_hot | 0.83333 | 1.25 | met on the schematic |
+| whole converter on transistors, typical corner: worst DC code error over conversions 21 to 32, offset removed | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| after lock (conversions 21 to 32), DC codes within 2 LSB of ideal excluding offset (transistors, extracted core) | at most 2 | 1.9167 | LSB | ff_cold | 0.75 | 1.9167 | met on the schematic |
 | after lock (conversions 21 to 32), bits not resolved before the next sample (transistors, extracted core) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | conversion from wake-up after which the level is a two-level dither or level 1 with every conversion in time, held through conversion 32 (transistors) | at most 20 | 9 | conversions | tt | 5 | 9 | met on the schematic |
 | lowest level used over conversions 21 to 32, slow corner, 1.08 V, -40 C | no limit | 4 |  | ss_cold | 4 | 4 | measured on the schematic (stretch) |
 | lowest level used over conversions 21 to 32, slow corner, 1.08 V, 105 C | no limit | 4 |  | ss_hot | 4 | 4 | measured on the schematic (stretch) |
 | highest level used over conversions 21 to 32, fast corner, 1.32 V, -40 C | no limit | 1 |  | ff_cold | 1 | 1 | measured on the schematic (stretch) |
 | highest level used over conversions 21 to 32, fast corner, 1.32 V, 105 C | no limit | 1 |  | ff_hot | 1 | 1 | measured on the schematic (stretch) |
-| decision time with 1 mV input at level 3, the lowest level the level-gap goals leave to the slow corner (extracted) | at most 2 | 1.2018 | ns | ss_hot | 1.1792 | 1.2018 | met on the schematic |
+| decision time with 1 mV input at level 3, the lowest level the level-gap goals leave to the slow corner (extracted) | at most 2 | 1.2005 | ns | ss_hot | 1.1821 | 1.2005 | met on the schematic |
 | offset magnitude with the code trimmed at 1.2 V and 27 C, worse of levels 1 and 5, every corner and mismatch sample (transistors) | at most 3 | 2.2344 | LSB | ff_hot sample 7 | 0.10938 | 2.2344 | met on the schematic |
-| offset shift from the middle trim code to each end code at level 1, the smaller of the two | at least 30 | 37.414 | mV | ss_cold | 37.414 | 67.749 | met on the schematic |
-| average supply current, reference excluded, over conversions 21 to 32 (transistors) | at most 350 | 135.68 | uA | tt | 135.68 | 135.68 | met on the schematic |
-| near-Nyquist SNDR of the model, with comparator noise estimated from .noise, worst corner | at least 56 |  | dB |  |  |  | not measured |
-| stretch: near-Nyquist SNDR of the model, worst corner | at least 58 |  | dB |  |  |  | not measured (stretch) |
-| largest difference between model and transistor codes over the 16 DC levels of conversions 17 to 32 | at most 1 |  | LSB |  |  |  | not measured |
-| largest voltage between any two terminals of an sg13_lv device, top code, 1.32 V supply | at most 1.5 | 1.4481 | V | ss_cold vdd=1.32 | 1.4301 | 1.4481 | met on the schematic |
+| offset shift from the middle trim code to each end code at level 1, the smaller of the two | at least 30 | 37.597 | mV | ss_cold | 37.597 | 67.627 | met on the schematic |
+| average supply current, reference excluded, over conversions 21 to 32 (transistors) | at most 350 | 132 | uA | tt | 132 | 132 | met on the schematic |
+| near-Nyquist SNDR of the model, with comparator noise estimated from .noise, worst corner | at least 56 | 60.3 | dB | ss_hot | 60.3 | 61.057 | met on the schematic |
+| stretch: near-Nyquist SNDR of the model, worst corner | at least 58 | 60.3 | dB | ss_hot | 60.3 | 61.057 | met on the schematic (stretch) |
+| largest difference between model and transistor codes over the 16 DC levels of conversions 17 to 32 | at most 1 | 1 | LSB | tt | 0 | 1 | met on the schematic |
+| largest voltage between any two terminals of an sg13_lv device, top code, 1.32 V supply | at most 1.5 | 1.4994 | V | ss_cold vdd=1.32 | 1.4687 | 1.4994 | met on the schematic |
 | failed checks of the self-checking bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | outputs still unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
-| violations left after detailed routing | at most 0 |  | violations |  |  |  | not measured |
-| worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| violations left after detailed routing | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.801 | ns | tt | 0.801 | 0.801 | met |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.179 | ns | tt | 0.179 | 0.179 | met |
 | worst on-resistance of the sampling switch over 0 to 1.0 V input (tracking tau under 3.9 ns on the top plate) | at most 450 | 423.21 | ohm | ss_hot | 128.21 | 423.21 | met on the schematic |
 | largest voltage between two terminals of an sg13_hv device of the sampling switch, full-scale input | at most 3.3 | 2.8905 | V | ff_cold | 2.4886 | 2.8905 | met on the schematic |
-| gain error at 15/16 of full scale from the top-plate parasitic against the unit, (15/16)(C_par - u)/u | at least -1, at most 1 | 0.87405 | LSB | ff_hot | 0.56189 | 0.87405 | met on the schematic |
+| gain error at 15/16 of full scale from the top-plate parasitic against the unit, (15/16)(C_par - u)/u | at least -1, at most 1 | 1.2139 | LSB | ff_cold | 0.82497 | 1.2139 | missed on the schematic |
+| widening of the comparator's rail span from level 1 to level 5 while it decides (0.5 to 0.9 ns after the clock edge, 1 mV input), in % of vdd: at least half of the 12% static widening of the architecture's level weights | at least 6 | 7.0398 | % | ss_hot | 7.0398 | 7.0926 | met on the schematic |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| decision time with 1 mV input about the trip point at level 3, the lowest level that the level-gap rows leave to the slow corner, comparator and its banks extracted | at most 2 | 1.1998 | ns | ss_hot | 1.1773 | 1.1998 | met on the schematic |
-| delay of the end-of-conversion delay line, eoc rising to deoc rising (Td), schematic or extracted | no limit | 6.0255 | ns | tt | 3.609 | 11.494 | measured on the schematic (stretch) |
+| decision time with 1 mV input about the trip point at level 3, the lowest level that the level-gap rows leave to the slow corner, comparator and its banks extracted | at most 2 | 1.7228 | ns | ss_hot | 1.6632 | 1.7228 | met |
+| delay of the end-of-conversion delay line, eoc rising to deoc rising (Td), schematic or extracted | no limit | 6.6757 | ns | tt | 4.0102 | 12.715 | measured (stretch) |
 
 Figures of the adc bench in the same run:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| CPU time of the adc run (s) | 3.49e+03 | 3.57e+03 | 3.27e+03 | 3.63e+03 | 3.49e+03 |
-| DC error over conversions 21 to 32 (LSB) | 1.08 | 1.08 | 0.833 | 1.08 | 1.25 |
+| CPU time of the adc run in ngspice (s) | 1,258 | 1,308 | 1,167 | 1,307 | 1,238 |
+| time points | 41,139 | 40,959 | 40,023 | 44,752 | 42,849 |
+| Newton iterations a point | 3.78 | 4.00 | 3.86 | 3.75 | 3.71 |
+| DC error over conversions 21 to 32 (LSB) | 1.00 | 1.08 | 0.75 | 1.92 | 1.08 |
 | bits missed over conversions 21 to 32 | 0 | 0 | 0 | 0 | 0 |
 | settle_conv | 9 | 5 | 5 | 9 | 9 |
 | lowest level, conversions 21 to 32 | 1 | 4 | 4 | 1 | 1 |
 | highest level, conversions 21 to 32 | 1 | 5 | 5 | 1 | 1 |
-| supply current, conversions 21 to 32 (uA) | 136 | 207 | 211 | 160 | 177 |
-| outcome | completed | completed | completed | completed | completed |
+| supply current, conversions 21 to 32 (uA) | 132 | 202 | 205 | 156 | 172 |
+| model against transistors (LSB) | 1 | 1 | 1 | 1 | 0 |
 
 ## Running it
 
