@@ -165,7 +165,6 @@ These figures are not met or not yet shown, and stand in the project's pending l
   corners still lock two or more levels above the fast ones.
 - The raw offset sigma of the comparator is 4.29 mV over 40 seeds at typical, against 4 mV. The trimmed
   offset meets its limit over the eight samples of every corner.
-- The whole-converter run costs about an hour of CPU a corner, twice its budget.
 - The comparator and delay line are simulated from their schematics in the whole-converter bench; the
   booster and sinker are extracted from their layouts.
 - The model's conversion time at level 5 is 1.8 to 2.7 ns shorter than on transistors, so the model's
