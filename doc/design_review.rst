@@ -325,7 +325,8 @@ of the model and in the flow of the logic. Those without a fix stand in the pend
        long device instead of each pair, the first fix, waited 0.34 ns less a rising step at ss_cold and
        moved the slow-cold lock from levels 4 and 5 to 2 and 3 (design notes). The stress bench drives the
        replica's input ten times from the DAC command edge and names xreplica in its post list.
-     - ``stress`` bench device_stress at every corner (1.480 V at ff_cold, on the replica's PMOS cascode);
+     - ``stress`` bench device_stress at every corner (in the CI run of 89d8188 1.4994 V at ss_cold, on the
+       replica's S-inverter NMOS between its input and the sinker rail, and 1.469 to 1.485 V elsewhere);
        tests of the stress measurement on a misspelt instance name and an unknown master; the adc bench's
        level rows at ss_cold.
    * - 44
