@@ -359,8 +359,7 @@ The sum of rise and fall, which the loop waits on each step, is within 0.06 ns o
 slow corners and both levels. The stress run at ff_cold then gave 1.480 V, on the replica's PMOS cascode
 xreplica.xmcp (signoff sim of the stress bench, 2026-12-25). In the CI run of 89d8188 the worst was
 1.4994 V at ss_cold, on the replica's S-inverter NMOS xreplica.xmsn between its input settle_go and the
-sinker rail, less than 1 mV inside the limit; the S-inverter is the DAC driver's, so its input swings to
-the logic's vdd while its source sits on vssb.
+sinker rail, less than 1 mV inside the limit.
 
 Operating point of the sequencer characterisation
 -------------------------------------------------
