@@ -797,7 +797,7 @@ def sequencer_deck(header, netlist, vdd, pins, saved=()):
                f"tran 10p {stop * 1e9:.4g}n 0 {SEQUENCE_STEP * 1e9:.4g}n", f"wrdata {SEQUENCE_WAVE} " + " ".join(wave),
                *sequencer_measures(vdd)]
     drivers = "\n".join(f"v{name} {name}_source 0 {source}\nxdrive_{name} {name} {name}_source vdd 0 "
-                        f"{'sg13g2_buf_4' if name in ('ck_sam', 'en') else 'sg13g2_buf_1'}"
+                        f"{'sg13g2_buf_4' if name == 'ck_sam' else 'sg13g2_buf_1'}"
                         for name, source in sequencer_sources(vdd).items())
     gates = "\n".join(f"xset{k} set{k} vss in vdd vss sg13g2_nand2_1" for k in range(10))
     levels = "\n".join(f"v{name} {name} 0 {vdd * high:g}" for name, high in SEQUENCE_LEVEL.items())
@@ -819,8 +819,8 @@ vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
 
-* inputs from sources with 100 ps edges through standard-cell buffers, ck_sam and en on wider ones for
-* their fan-out
+* inputs from sources with 100 ps edges through standard-cell buffers, ck_sam on a wider one for its
+* fan-out
 {drivers}
 
 * asynchronous sequencer, its high outputs on the negative side's lo commands as in the macro, and the level
@@ -897,12 +897,9 @@ def register_pins(corner):
     """Clock and data pin capacitances (pF) of the output registers' cell in the Liberty of the corner's
     process."""
     try:
-        path = liberty.library_path(corner.split("_")[0])
-        timing = liberty.register_timing(path.read_text())
+        _, timing = liberty.process_register_timing(corner.split("_")[0])
     except WaveError as error:
         raise CharacteriseError(str(error)) from None
-    except FileNotFoundError:
-        raise CharacteriseError(f"no standard-cell Liberty at {path}") from None
     return {"clock_pf": timing["clock_pf"], "data_pf": timing["data_pf"]}
 
 

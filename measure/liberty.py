@@ -104,19 +104,24 @@ def register_timing(liberty_text, cell=REGISTER_CELL, slew=CLOCK_SLEW_NS, load=O
     }
 
 
+def process_register_timing(process):
+    """register_timing from the kit's Liberty of a process corner; the Liberty's file name and the timing."""
+    path = library_path(process)
+    try:
+        return path.name, register_timing(path.read_text())
+    except FileNotFoundError:
+        raise WaveError(f"no standard-cell Liberty at {path}") from None
+
+
 def register_models(process, vvp):
     """The .model lines of the d_cosim registers and their bridges at a process corner, with the Liberty's
     delays, for a deck that instantiates sar_registers."""
-    path = library_path(process)
-    try:
-        timing = register_timing(path.read_text())
-    except FileNotFoundError:
-        raise WaveError(f"no standard-cell Liberty at {path}") from None
+    name, timing = process_register_timing(process)
     if not Path(vvp).is_file():
         raise WaveError(f"no compiled registers at {vvp}; run make logic")
     delay, transition = timing["clock_to_q_ns"], timing["transition_ns"]
     return "\n".join([
-        f"* Registers at the {path.name} corner: clock to Q {delay:.4f} ns, transition {transition:.4f} ns "
+        f"* Registers at the {name} corner: clock to Q {delay:.4f} ns, transition {transition:.4f} ns "
         f"({REGISTER_CELL}, {CLOCK_SLEW_NS} ns clock slew, {OUTPUT_LOAD_PF * 1e3:g} fF load)",
         f'.model sar_registers_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={delay:.4f}n',
         ".model sar_registers_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
