@@ -1,66 +1,83 @@
-bresar device stress at the top code
-.include ../design/spice/comparator_core.spice
-.include ../design/spice/dac_banks.spice
+bresar device stress over real conversions
+.include ../design/spice/bresar.spice
 .include ../design/spice/cdac_side.spice
+.include ../design/spice/dac_banks.spice
+.include ../design/spice/comparator_core.spice
 
 * Supplies
 vsupply vdd 0 {vdd}
 vreference vref_source 0 {vref}
 rreference vref_source vref 1
 
-* Top code on both bank pairs
+* Top code and the middle trim code
 vlevel level 0 {vdd}
+vtrim4 trim4 0 {vdd}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
 
-* Conversion window and commands
-* The banks fire for 70 ns of every 100 ns. Every DAC command switches 10 ns into the window and
-* returns at the end of it, so all 36 drivers load the rails at once. Every half of side p rises and
-* every half of side n falls, so each top plate swings over the 0 to 1 V range of the converter.
-* Halves of one side that move apart would drive the floating top plate about 0.7 V below ground,
-* outside the range of the converter's top plates.
-vwindow window_source 0 pulse(0 {vdd} 30n 100p 100p 69.9n 100n)
-xwindow fire window_source vdd 0 sg13g2_buf_2
-vcommand command_source 0 pulse(0 {vdd} 40n 100p 100p 59.9n 100n)
-xcommand_lo cmd_lo command_source vdd 0 sg13g2_buf_8
-xcommand_hi cmd_hi command_source vdd 0 sg13g2_inv_8
+* Clock and enable
+* ck_sam is high for 30 ns of every 100 ns. en rises while ck_sam is high at 210 ns, so conversion 1
+* (230 to 300 ns) samples at the end of the third track phase, the first in which the bootstrap pumps
+* are up at ss_cold, and conversion 2 runs from 330 to 400 ns. The rising edges at 300 and 400 ns reset
+* the DAC from the code of each conversion.
+vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 29.9n 100n)
+xclock ck_sam clock_source vdd 0 sg13g2_buf_4
+venable enable_source 0 pwl(0 0 210n 0 210.2n {vdd})
+xenable enabled enable_source vdd 0 sg13g2_buf_2
 
-* Comparator clock and input
-* Ten comparisons in each window, with the input sign flipping each period so both outputs switch.
-vclock clock_source 0 pulse(0 {vdd} 32n 100p 100p 2.9n 6n 10)
-xclock clk clock_source vdd 0 sg13g2_buf_2
-vinput_p input_p 0 pulse({0.5-0.005} {0.5+0.005} 0 1n 1n 99n 200n)
-rinput_p input_p inp 50
-cinput_p inp 0 7.8p
-vinput_n input_n 0 0.5
-rinput_n input_n inn 50
-cinput_n inn 0 7.8p
+* Full-scale inputs of both signs behind 50 ohm a side
+* Conversion 1 takes +0.9 V and conversion 2 -0.9 V. Each input is still held at the DAC reset that
+* ends its conversion, as a DC input would be, and the step comes 3 ns after that edge.
+vinput_p input_p 0 pwl(0 0.95 303n 0.95 304n 0.05)
+rinput_p input_p vinp 50
+vinput_n input_n 0 pwl(0 0.05 303n 0.05 304n 0.95)
+rinput_n input_n vinn 50
 
-* Replica input
-* The replica starts after each of the ten decisions and stops 3 ns later, as the sequencer drives it,
-* and its first start falls on the DAC command edge at 40 ns.
-vgo go_source 0 pulse(0 {vdd} 34n 100p 100p 2.9n 6n 10)
-xgo settle_go go_source vdd 0 sg13g2_buf_2
+* Analog part and the asynchronous sequencer, wired as in the macro
+xanalog vinp vinn vref trim4 trim3 trim2 trim1 trim0 level level level level
++ track cmp_clk settle_go dac_fire
++ cmd_p_hi9 cmd_p_hi8 cmd_p_hi7 cmd_p_hi6 cmd_p_hi5 cmd_p_hi4 cmd_p_hi3 cmd_p_hi2 cmd_p_hi1
++ cmd_p_lo9 cmd_p_lo8 cmd_p_lo7 cmd_p_lo6 cmd_p_lo5 cmd_p_lo4 cmd_p_lo3 cmd_p_lo2 cmd_p_lo1
++ cmd_n_hi9 cmd_n_hi8 cmd_n_hi7 cmd_n_hi6 cmd_n_hi5 cmd_n_hi4 cmd_n_hi3 cmd_n_hi2 cmd_n_hi1
++ high9 high8 high7 high6 high5 high4 high3 high2 high1
++ eoc cmp_p cmp_n held settle_done deoc vdd 0 bresar_analog
+xsequencer ck_sam enabled cmp_p cmp_n held settle_done cmp_clk settle_go track dac_fire
++ cmd_p_hi9 cmd_p_hi8 cmd_p_hi7 cmd_p_hi6 cmd_p_hi5 cmd_p_hi4 cmd_p_hi3 cmd_p_hi2 cmd_p_hi1
++ cmd_p_lo9 cmd_p_lo8 cmd_p_lo7 cmd_p_lo6 cmd_p_lo5 cmd_p_lo4 cmd_p_lo3 cmd_p_lo2 cmd_p_lo1
++ cmd_n_hi9 cmd_n_hi8 cmd_n_hi7 cmd_n_hi6 cmd_n_hi5 cmd_n_hi4 cmd_n_hi3 cmd_n_hi2 cmd_n_hi1
++ high9 high8 high7 high6 high5 high4 high3 high2 high1 high0 eoc ck_update vdd 0 sar_sequencer
 
-* Circuit under stress
-xcore inp inn clk outp outn vdd 0 0 0 0 level level level level vdd 0 comparator_core
-xbanks vddb vssb fire level level level level vdd 0 dac_banks
-xdac_p top_p cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo cmd_lo vddb vssb vref 0 cdac_side
-xdac_n top_n cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi cmd_hi vddb vssb vref 0 cdac_side
-xload_p load_p outp vdd 0 sg13g2_inv_1
-xload_n load_n outn vdd 0 sg13g2_inv_1
-xreplica settle_go settle_done vddb vssb vref vdd 0 settle_replica
-xload_done load_done settle_done vdd 0 sg13g2_inv_1
+* Register pins in place of the registers
+* Each input carries the sg13g2_dfrbpq_1 pins that it drives in the macro (D 1.4 fF, CLK 2.8 fF):
+* ck_sam clocks 13 registers and ck_update 11.
+cregister_high9 high9 0 1.4f
+cregister_high8 high8 0 1.4f
+cregister_high7 high7 0 1.4f
+cregister_high6 high6 0 1.4f
+cregister_high5 high5 0 1.4f
+cregister_high4 high4 0 1.4f
+cregister_high3 high3 0 1.4f
+cregister_high2 high2 0 1.4f
+cregister_high1 high1 0 1.4f
+cregister_high0 high0 0 1.4f
+cregister_eoc eoc 0 1.4f
+cregister_deoc deoc 0 1.4f
+cregister_ck_update ck_update 0 31f
+cregister_ck_sam ck_sam 0 36f
 
-* Top-plate parasitic, about one unit a side, each plate resting where its halves start
-ctop_p top_p 0 15f
-ctop_n top_n 0 15f
-rtop_p top_p 0 100meg
-rtop_n top_n vref 100meg
-
-* Shunt every node with 1 Tohm so that the floating rails and top plates have an operating point
-.options rshunt=1e12
+* Shunt every node with 1 Tohm: the top plates and the switch pumps float at DC
+* Use the trapezoidal rule at the run's reltol of 1e-4. The peaks of the switch's clock edges last under
+* 0.1 ns: at reltol 1e-3 both rules missed them by 30 to 50 mV, while the trapezoidal rule at 1e-4 came
+* within 3 mV of Gear with 50 ps steps, above it, at 80% of Gear's CPU time at 1e-4. Steps of up to 1 ns
+* between the edges moved no peak by more than 3 mV against 0.25 ns.
+.options rshunt=1e12 method=trap
 
 .control
 set num_threads=1
-tran 0.1n 200n
+save v(ck_sam)
+tran 1n 410n
 write stress.raw
+rusage all
 .endc

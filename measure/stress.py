@@ -127,3 +127,22 @@ def worst(device_list, wave):
             if peak > best[0]:
                 best = (peak, path, first, second)
     return best
+
+
+def conversion_codes(wave, ends, vdd, bits=10, before=1e-9):
+    """(code, decided) of each conversion from the decision latches high9 to high0 and eoc, read the given time
+    before each end; decided is whether eoc was high, so every bit had been taken."""
+    names = ["time", "eoc", *(f"high{bit}" for bit in range(bits))]
+    missing = [name for name in names if name not in wave]
+    if missing:
+        raise WaveError(f"the raw file has no {', '.join(missing)}, needed for the conversion codes")
+    time, half = wave["time"], vdd / 2
+    result = []
+    for end in ends:
+        when = end - before
+        if not time[0] <= when <= time[-1]:
+            raise WaveError(f"the run from {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns does not reach "
+                            f"{when * 1e9:g} ns")
+        code = sum(1 << bit for bit in range(bits) if np.interp(when, time, wave[f"high{bit}"]) > half)
+        result.append((code, bool(np.interp(when, time, wave["eoc"]) > half)))
+    return result

@@ -151,3 +151,47 @@ def test_misspelt_instance_fails():
         stress.under(found, ["xtpo", "xbench", "xbnech"])
     with pytest.raises(WaveError, match=r"no sg13_lv device lies under xcaps$"):
         stress.under(found, ["xtop", "xcaps"])
+
+
+def latches(times, high_bits, eoc_high, bits=10):
+    """A wave of the decision latches holding a fixed code from 1 ns on."""
+    time = np.array(times)
+    wave = {"time": time, "eoc": np.where(time >= 1e-9, 1.2 if eoc_high else 0.0, 0.0)}
+    for bit in range(bits):
+        wave[f"high{bit}"] = np.where(time >= 1e-9, 1.2 if bit in high_bits else 0.0, 0.0)
+    return wave
+
+
+def test_conversion_codes_read_the_latches():
+    print("reading two codes from decision latches that change between the conversions")
+    time = np.linspace(0, 20e-9, 201)
+    first = latches(time, {9, 8, 7, 6, 3, 2, 0}, True)
+    second = latches(time, {5, 4, 1}, False)
+    wave = {name: np.where(time < 10e-9, first[name], second[name]) for name in first}
+    assert stress.conversion_codes(wave, [10e-9, 20e-9], 1.2) == [(973, True), (50, False)]
+    print("reading them in the other order")
+    wave = {name: np.where(time < 10e-9, second[name], first[name]) for name in first}
+    assert stress.conversion_codes(wave, [10e-9, 20e-9], 1.2) == [(50, False), (973, True)]
+
+
+def test_conversion_codes_are_read_before_the_edge():
+    print("checking that a latch reset at the edge itself does not clear the code")
+    time = np.linspace(0, 20e-9, 2001)
+    wave = latches(time, {9}, True)
+    for name in wave:
+        if name != "time":
+            wave[name] = np.where(time >= 10e-9, 0.0, wave[name])
+    assert stress.conversion_codes(wave, [10e-9], 1.2) == [(512, True)]
+    assert stress.conversion_codes(wave, [10e-9], 1.2, before=-0.5e-9) == [(0, False)]
+
+
+def test_conversion_codes_fail_on_missing_input():
+    time = np.linspace(0, 20e-9, 21)
+    wave = latches(time, {9}, True)
+    del wave["high3"]
+    with pytest.raises(WaveError, match="no high3"):
+        stress.conversion_codes(wave, [10e-9], 1.2)
+    wave = latches(time, {9}, True)
+    print("checking that an end outside the run fails")
+    with pytest.raises(WaveError, match="does not reach"):
+        stress.conversion_codes(wave, [30e-9], 1.2)
