@@ -200,9 +200,9 @@ cascodes add 72 transistors to the adc run. The stress bench at 1.32 V and level
 
 The first stress bench switched the hi halves of a side down while its lo halves went up, with a skew
 between them, which drove the floating top plates to -0.7 V, outside the 0 to 1 V that the converter
-ever makes. It now switches every half of side p up and every half of side n down, still all 36
-drivers at once. With the first-cut cells the new pattern gives 1.642 V at ss_cold against 1.555 V
-for the old one, so the new bench is not the easier of the two.
+ever makes. It then switched every half of side p up and every half of side n down, still all 36
+drivers at once. With the first-cut cells that pattern gave 1.642 V at ss_cold against 1.555 V for the
+old one. Both patterns have since given way to real conversions (Device stress over real conversions).
 
 Bank weights and ratio
 ----------------------
@@ -403,3 +403,47 @@ year at ss_hot; with deoc spread over the observed 0.3 ns, only about T0/0.3 ns,
 come near enough to the balance point to enter, so the estimate is about eight years. A ninth cell would
 meet ten years in the worst case as well. The update still ends more than 25 ns before the next sampling
 edge. The model and the logic bench carry the eight cells.
+
+Device stress over real conversions
+-----------------------------------
+
+The stress bench drove the comparator, the DAC drivers, the banks and the replica with a made-up pattern
+and left out the sampling switches, so neither the switches nor the DAC reset that ends a conversion
+were measured. It now runs bresar_analog with the sequencer on transistors through two full-scale
+conversions (+0.9 V, then -0.9 V) at the top code and 1.32 V, each ended by the DAC reset at the next
+rising ck_sam edge, and measures every sg13_lv device of the analog part. On the earlier cells it gave
+1.517 V at tt, 1.538 V at ss_cold, 1.524 V at ss_hot, 1.516 V at ff_cold and 1.501 V at ff_hot (signoff
+sim of the stress bench at 1.32 V, 2026-12-25), in three places:
+
+- At the DAC reset the lo halves that were up fall in about 0.3 ns while the hi halves rise in about
+  1.5 ns, so the top plate falls by 0.6 V, from 0.5 V to -0.09 V. Through its 16 c0 this kicked the
+  resting lo5 plate to -0.27 V against 1.27 V on the gate of its L-inverter (1.538 V at ss_cold). Of the
+  halves that rest at ground while bits 6 to 9 fall, bit 5 has the largest time constant, because the
+  smaller bits carry the L-inverter of bit 5 on fewer units.
+- The pump clock tp of both switches reached 1.530 V at ss_cold at the first hold edge after power-up.
+  The jump of p1 couples through the gate of Mp1 into p2 and through Cp2 into tp while the small tp
+  inverter (0.6 and 0.3 um) is still switching. In a deck of the switch alone the same edge gave about
+  1.47 V once the pumps were up.
+- The fast n2 edge lifted d1, the output of the first slow inverter (l = 0.5 um) of the switch's delay
+  chain, 0.2 V above vdd through its gate-drain capacitance, to 1.528 V at ss_cold at every track edge.
+
+The L-inverter NMOS of both bit-5 halves is now 1 um instead of 0.63 um, the tp inverter 2 and 1 um, and
+a 2 um square cap_cmim (about 6 fF) loads d1. At ss_cold the kick on lo5 is then -0.19 V, tp peaks at
+1.469 V and d1 at 1.393 V, and the delay of the switch's delay chain grows from 0.84 to 1.06 ns, which
+only moves the pump's recharge at the start of tracking. The largest lv voltage is then 1.4895 V at tt,
+1.4990 V at ss_cold, 1.4706 V at ss_hot, 1.4989 V at ff_cold and 1.4783 V at ff_hot (signoff sim of the
+stress bench, 2026-12-25). At every corner but ff_hot it lies on the comparator's input pair, between an
+integration node and the tail, which this change leaves as it was; at ff_hot it lies on the L-inverter
+of bit 6. The switch's on-resistance is then at most 418.6 ohm (ss_hot) and its largest hv voltage 2.893
+V (ff_cold), and the whole converter at ff_cold gives a DC error of 1.17 LSB (signoff sim of the switch
+and adc benches, 2026-12-25).
+
+A NAND of the pump clock with its inputs swapped, to keep its stack node from floating below ground
+(1.498 V between hp and that node at ss_cold), was tried and dropped: the gate of the upper device then
+takes hp's rising edge, and d4 rose to 2.0 V.
+
+The peaks of the switch's clock edges last less than 0.1 ns. At reltol 1e-3 the trapezoidal rule and Gear
+missed them by 30 to 50 mV, and at reltol 1e-4 the trapezoidal rule came within 3 mV of Gear with 50 ps
+steps, above it, at about 80% of the CPU time of Gear with the same steps. The bench runs at reltol 1e-4
+with the trapezoidal rule, checks every latch of the sequencer, and fails a run whose two codes are not
+within 4 LSB of the ideal ones (973 and 50 against 972 and 51 at ss_cold).

@@ -52,7 +52,7 @@ entry says that its part is not built yet.
        of fast edges into a rail that only a bank holds.
      - serious
      - Top code 12% nominal, 13% as the ceiling at the worst corner.
-     - ``stress`` bench max_v at 1.32 V with switching drivers and comparator.
+     - ``stress`` bench max_v at 1.32 V over real conversions.
    * - 6
      - The first rising ck_sam edge after en sees deoc low with no conversion behind it, and steps the
        loop up.
@@ -323,12 +323,10 @@ of the model and in the flow of the logic. Those without a fix stand in the pend
        and vref). The pull-up and pull-down stay two high (0.33/0.13 um PMOS, 0.15/0.13 um NMOS), and a
        keeper on each stack node (0.15/0.5 um, gate on ramp) ties it to its rail while that side is off. One
        long device instead of each pair, the first fix, waited 0.34 ns less a rising step at ss_cold and
-       moved the slow-cold lock from levels 4 and 5 to 2 and 3 (design notes). The stress bench drives the
-       replica's input ten times from the DAC command edge and names xreplica in its post list.
-     - ``stress`` bench device_stress at every corner (in the CI run of 89d8188 1.4994 V at ss_cold, on the
-       replica's S-inverter NMOS between its input and the sinker rail, and 1.469 to 1.485 V elsewhere);
-       tests of the stress measurement on a misspelt instance name and an unknown master; the adc bench's
-       level rows at ss_cold.
+       moved the slow-cold lock from levels 4 and 5 to 2 and 3 (design notes). The stress bench runs the
+       replica in real conversions.
+     - ``stress`` bench device_stress at every corner; tests of the stress measurement on a misspelt
+       instance name and an unknown master; the adc bench's level rows at ss_cold.
    * - 44
      - CI could not land on a two-core machine: the clean CI run took 24,493 CPU-s on eight cores, each adc
        corner 55 to 61 CPU-minutes, and 768 of the 1,470 logic MOS were its 24 flip-flops, evaluated at
@@ -347,3 +345,9 @@ of the model and in the flow of the logic. Those without a fix stand in the pend
      - ``.ci/run``'s printed wall and CPU time, the adc bench's cpu_s at every corner, and the two-core
        rehearsal recorded in the README; the adc bench's latch check on the sequencer's 58 latch outputs
        and its failure on a d_cosim that does not load (tests).
+   * - 46
+     - Real conversions at 1.32 V, level 5: 1.538 V on the switches' pump clock and delay chain and on
+       the resting lo5 plate at the DAC reset.
+     - serious
+     - tp inverter 2/1 um, 6 fF on d1, bit-5 L-inverter NMOS 1 um.
+     - ``stress`` bench.

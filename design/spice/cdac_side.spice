@@ -16,8 +16,8 @@ xdrv_hi8 cmd_hi8 hi8 vddb vssb vref vss dac_driver wn=5u wp=26u wsn=0.5u wsp=1u
 xdrv_hi7 cmd_hi7 hi7 vddb vssb vref vss dac_driver wn=2.5u wp=13u wsn=0.25u wsp=0.5u
 * 32 c0, S-inverter at its minimum from here on
 xdrv_hi6 cmd_hi6 hi6 vddb vssb vref vss dac_driver wn=1.25u wp=6.4u wsn=0.15u wsp=0.3u
-* 16 c0, scaled
-xdrv_hi5 cmd_hi5 hi5 vddb vssb vref vss dac_driver wn=0.63u wp=3.2u wsn=0.15u wsp=0.3u
+* 16 c0, NMOS above its share of 0.63u so that a half resting at ground holds within 0.2 V when the top plate falls at the DAC reset
+xdrv_hi5 cmd_hi5 hi5 vddb vssb vref vss dac_driver wn=1u wp=3.2u wsn=0.15u wsp=0.3u
 * 8 c0, scaled
 xdrv_hi4 cmd_hi4 hi4 vddb vssb vref vss dac_driver wn=0.32u wp=1.6u wsn=0.15u wsp=0.3u
 * 4 c0, NMOS at its minimum width, so slightly faster
@@ -36,8 +36,8 @@ xdrv_lo8 cmd_lo8 lo8 vddb vssb vref vss dac_driver wn=5u wp=26u wsn=0.5u wsp=1u
 xdrv_lo7 cmd_lo7 lo7 vddb vssb vref vss dac_driver wn=2.5u wp=13u wsn=0.25u wsp=0.5u
 * 32 c0, S-inverter at its minimum from here on
 xdrv_lo6 cmd_lo6 lo6 vddb vssb vref vss dac_driver wn=1.25u wp=6.4u wsn=0.15u wsp=0.3u
-* 16 c0, scaled
-xdrv_lo5 cmd_lo5 lo5 vddb vssb vref vss dac_driver wn=0.63u wp=3.2u wsn=0.15u wsp=0.3u
+* 16 c0, NMOS above its share of 0.63u so that a half resting at ground holds within 0.2 V when the top plate falls at the DAC reset
+xdrv_lo5 cmd_lo5 lo5 vddb vssb vref vss dac_driver wn=1u wp=3.2u wsn=0.15u wsp=0.3u
 * 8 c0, scaled
 xdrv_lo4 cmd_lo4 lo4 vddb vssb vref vss dac_driver wn=0.32u wp=1.6u wsn=0.15u wsp=0.3u
 * 4 c0, NMOS at its minimum width, so slightly faster

@@ -170,7 +170,7 @@ C {lab_pin.sym} 2500 290 2 0 {name=l15S sig_type=std_logic lab=vss}
 N 2460 260 2500 260 {lab=vss}
 C {lab_pin.sym} 2500 260 2 0 {name=l15B sig_type=std_logic lab=vss}
 T {NAND pull-down} 2380 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 520 0 0 {name=MTp model=sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 520 0 0 {name=MTp model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
 N 220 550 260 550 {lab=tp}
 C {lab_pin.sym} 260 550 2 0 {name=l16D sig_type=std_logic lab=tp}
 N 180 520 140 520 {lab=hp}
@@ -179,8 +179,9 @@ N 220 490 260 490 {lab=vdd}
 C {lab_pin.sym} 260 490 2 0 {name=l16S sig_type=std_logic lab=vdd}
 N 220 520 260 520 {lab=vdd}
 C {lab_pin.sym} 260 520 2 0 {name=l16B sig_type=std_logic lab=vdd}
-T {inverse pump clock, drives one small unit} 140 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 520 0 0 {name=MTn model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X}
+T {inverse pump clock, drives one small unit, 2 um to hold tp
+while the jump of p1 couples through Mp1 and Cp2} 140 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 520 0 0 {name=MTn model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
 N 540 490 580 490 {lab=tp}
 C {lab_pin.sym} 580 490 2 0 {name=l17D sig_type=std_logic lab=tp}
 N 500 520 460 520 {lab=hp}
@@ -189,7 +190,7 @@ N 540 550 580 550 {lab=vss}
 C {lab_pin.sym} 580 550 2 0 {name=l17S sig_type=std_logic lab=vss}
 N 540 520 580 520 {lab=vss}
 C {lab_pin.sym} 580 520 2 0 {name=l17B sig_type=std_logic lab=vss}
-T {inverse pump clock} 460 590 0 0 0.2 0.2 {}
+T {inverse pump clock, half of MTp} 460 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 520 0 0 {name=Mp1 model=sg13_hv_nmos w=1u l=0.45u ng=1 m=1 spiceprefix=X}
 N 860 490 900 490 {lab=vdd}
 C {lab_pin.sym} 900 490 2 0 {name=l18D sig_type=std_logic lab=vdd}
@@ -349,6 +350,13 @@ N 860 1040 900 1040 {lab=vss}
 C {lab_pin.sym} 900 1040 2 0 {name=l34B sig_type=std_logic lab=vss}
 T {holds sense low for the hold detector while the gate is up,
 L 0.6 um for 2.9 V gate to drain, W 1 um adds about 1% to the gate node} 780 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1160 1040 0 0 {name=Cd1 model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+N 1160 1010 1160 990 {lab=d1}
+C {lab_pin.sym} 1160 990 0 0 {name=l35c0 sig_type=std_logic lab=d1}
+N 1160 1070 1160 1090 {lab=vss}
+C {lab_pin.sym} 1160 1090 0 0 {name=l35c1 sig_type=std_logic lab=vss}
+T {about 6 fF on d1 against the kick of the fast n2 edge
+through the gate of MD1, which lifted d1 0.2 V above vdd} 1100 1110 0 0 0.2 0.2 {}
 T {Bootstrapped sampling switch} -400 -120 0 0 0.3 0.3 {}
 T {ck high tracks, the falling edge of ck samples} -400 -160 0 0 0.3 0.3 {}
 T {The pump lifts p1 to about 2 vdd in hold, so the switch sees about 1.5 vdd of gate drive} -400 -200 0 0 0.3 0.3 {}
