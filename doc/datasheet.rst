@@ -116,12 +116,16 @@ Comparator decision, 1 mV, level 3, slow               1.18              1.20   
 Comparator decision, 1 mV, level 3, slow               1.66              1.72     ns      extracted
 Offset after trim, levels 1 and 5                      0.11              2.23     LSB     schematic
 Trim range, smaller side                               37.4              67.6     mV      schematic
-Largest lv device voltage, 1.32 V, level 5                                1.448   V       schematic
+Largest lv device voltage, 1.32 V, level 5                                1.499   V       schematic
 Switch on-resistance                                   128               423      ohm     schematic
 Gain error at 15/16 of full scale                      0.82              1.21     LSB     schematic
 Near-Nyquist SNDR, -0.5 dBFS                           60.3     60.8     61.1     dB      model
 Model against transistor codes                         0                 1        LSB     model
 =====================================================  =======  =======  =======  ======  ===========
+
+The largest lv device voltage is taken over every sg13_lv device of the analog part during a full-scale
+conversion of each sign at the top code and the DAC reset that ends it, with the sequencer on
+transistors, in the CI run of commit 37b3ded (2026-12-25). It lies on the comparator's input pair.
 
 The offset before trim is shown in the trim curve below; its sigma was 4.29 mV over 40 seeds at tt.
 

@@ -32,15 +32,23 @@ sampling edge and holds a pair of levels once it has reversed twice between them
 reltol 1e-3 with the trapezoidal rule and the step limited to 0.1 ns, and a latch check fails any run in
 which one of the sequencer's 58 latch outputs changes without its set or reset.
 
-In the clean CI run of commit 89d8188 (2026-12-25, made under `taskset -c 0,1` as a two-core machine:
-5,670 s wall, 10,836 CPU seconds) every corner converted all 32 conversions with every bit in time and DC
-errors of 0.75 to 1.92 LSB (ff_cold the worst, against 2); typical and fast rest at level 1 and both slow
-corners dither between levels 4 and 5, so both level gaps are 3. Each adc corner took 1,167 to 1,308 CPU
-seconds in ngspice. The model's SNDR is 60.3 to 61.1 dB and its codes agree with the transistors within 1
-LSB at every corner. signoff/core.toml ended SIGNOFF PASS. signoff/bresar.toml ended SIGNOFF OPEN, which
-is not a sign-off: it fails only on the gain error row and the noise fault, both in signoff/pending. The
-largest lv device voltage is 1.4994 V at ss_cold and 1.32 V, on the replica's S-inverter NMOS between its
-input and the sinker rail, inside the 1.5 V limit by less than 1 mV.
+In the clean CI run of commit 37b3ded (2026-12-25, made under `taskset -c 0,1` as a two-core machine:
+8,916 s wall, 17,259 CPU seconds) every corner converted all 32 conversions with every bit in time and DC
+errors of 0.75 to 1.17 LSB (ff_cold the worst, against 2); typical and fast rest at level 1 and both slow
+corners dither between levels 4 and 5, so both level gaps are 3. The model's SNDR is 60.4 to 61.1 dB and
+its codes agree with the transistors within 1 LSB at every corner. signoff/core.toml ended SIGNOFF PASS.
+signoff/bresar.toml ended SIGNOFF OPEN, which is not a sign-off: it fails only on the gain error row and
+the noise fault, both in signoff/pending. The stress bench runs bresar_analog with the sequencer through
+a full-scale conversion of each sign at the top code and 1.32 V, DAC resets included, and the largest lv
+device voltage is 1.4990 V at ss_cold, on the comparator's input pair, inside the 1.5 V limit by 1 mV.
+
+That run took longer than the 120 minutes that CI allows a two-core machine, and more than the 12,000
+CPU seconds of the budget. Each adc corner took 1,916 to 2,437 CPU seconds in ngspice, against 1,167 to
+1,308 s for the same number of time points and Newton iterations in the two-core run of commit 89d8188
+(5,670 s wall, 10,836 CPU seconds), so this machine ran the same simulation 1.5 to 1.9 times slower. The
+stress bench over real conversions took 1,319 CPU seconds at the five corners. The bench that it replaced
+took 102 and 115 CPU seconds at ss_cold on this machine (signoff sim, 2026-12-25), about 550 s for five
+corners.
 
 The comparator, booster, sinker and delay line are drawn by one KLayout script and pass DRC, LVS and
 extraction in the core configuration, where the extracted comparator decides in 1.66 and 1.72 ns at
@@ -59,12 +67,12 @@ Every open item is listed in `signoff/pending`, which CI prints. The datasheet i
 
 ## Results
 
-The first table is the spec/table.md that `signoff run signoff/bresar.toml` wrote when `.ci/run` ran on a clean clone of commit 89d8188 on 2026-12-25 under `taskset -c 0,1`, and the second is that of `signoff run signoff/core.toml` in the same run. Figures come from the schematic, except those of the booster and sinker, which are extracted from their drawn layouts, and the second table's, which come from the drawn comparator, booster, sinker and delay line.
+The first table is the spec/table.md that `signoff run signoff/bresar.toml` wrote when `.ci/run` ran on a clean clone of commit 37b3ded on 2026-12-25 under `taskset -c 0,1`, and the second is that of `signoff run signoff/core.toml` in the same run. Figures come from the schematic, except those of the booster and sinker, which are extracted from their drawn layouts, and the second table's, which come from the drawn comparator, booster, sinker and delay line.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | whole converter on transistors, typical corner: worst DC code error over conversions 21 to 32, offset removed | at most 2 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| after lock (conversions 21 to 32), DC codes within 2 LSB of ideal excluding offset (transistors, extracted core) | at most 2 | 1.9167 | LSB | ff_cold | 0.75 | 1.9167 | met on the schematic |
+| after lock (conversions 21 to 32), DC codes within 2 LSB of ideal excluding offset (transistors, extracted core) | at most 2 | 1.1667 | LSB | ff_cold | 0.75 | 1.1667 | met on the schematic |
 | after lock (conversions 21 to 32), bits not resolved before the next sample (transistors, extracted core) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | conversion from wake-up after which the level is a two-level dither or level 1 with every conversion in time, held through conversion 32 (transistors) | at most 20 | 9 | conversions | tt | 5 | 9 | met on the schematic |
 | lowest level used over conversions 21 to 32, slow corner, 1.08 V, -40 C | no limit | 4 |  | ss_cold | 4 | 4 | measured on the schematic (stretch) |
@@ -74,19 +82,19 @@ The first table is the spec/table.md that `signoff run signoff/bresar.toml` wrot
 | decision time with 1 mV input at level 3, the lowest level the level-gap goals leave to the slow corner (extracted) | at most 2 | 1.2005 | ns | ss_hot | 1.1821 | 1.2005 | met on the schematic |
 | offset magnitude with the code trimmed at 1.2 V and 27 C, worse of levels 1 and 5, every corner and mismatch sample (transistors) | at most 3 | 2.2344 | LSB | ff_hot sample 7 | 0.10938 | 2.2344 | met on the schematic |
 | offset shift from the middle trim code to each end code at level 1, the smaller of the two | at least 30 | 37.597 | mV | ss_cold | 37.597 | 67.627 | met on the schematic |
-| average supply current, reference excluded, over conversions 21 to 32 (transistors) | at most 350 | 132 | uA | tt | 132 | 132 | met on the schematic |
-| near-Nyquist SNDR of the model, with comparator noise estimated from .noise, worst corner | at least 56 | 60.3 | dB | ss_hot | 60.3 | 61.057 | met on the schematic |
-| stretch: near-Nyquist SNDR of the model, worst corner | at least 58 | 60.3 | dB | ss_hot | 60.3 | 61.057 | met on the schematic (stretch) |
+| average supply current, reference excluded, over conversions 21 to 32 (transistors) | at most 350 | 132.52 | uA | tt | 132.52 | 132.52 | met on the schematic |
+| near-Nyquist SNDR of the model, with comparator noise estimated from .noise, worst corner | at least 56 | 60.421 | dB | ss_hot | 60.421 | 61.05 | met on the schematic |
+| stretch: near-Nyquist SNDR of the model, worst corner | at least 58 | 60.421 | dB | ss_hot | 60.421 | 61.05 | met on the schematic (stretch) |
 | largest difference between model and transistor codes over the 16 DC levels of conversions 17 to 32 | at most 1 | 1 | LSB | tt | 0 | 1 | met on the schematic |
-| largest voltage between any two terminals of an sg13_lv device, top code, 1.32 V supply | at most 1.5 | 1.4994 | V | ss_cold vdd=1.32 | 1.4687 | 1.4994 | met on the schematic |
+| largest voltage between any two terminals of an sg13_lv device, top code, 1.32 V supply | at most 1.5 | 1.499 | V | ss_cold vdd=1.32 | 1.4706 | 1.499 | met on the schematic |
 | failed checks of the self-checking bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | outputs still unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | violations left after detailed routing | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.801 | ns | tt | 0.801 | 0.801 | met |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.179 | ns | tt | 0.179 | 0.179 | met |
-| worst on-resistance of the sampling switch over 0 to 1.0 V input (tracking tau under 3.9 ns on the top plate) | at most 450 | 423.21 | ohm | ss_hot | 128.21 | 423.21 | met on the schematic |
-| largest voltage between two terminals of an sg13_hv device of the sampling switch, full-scale input | at most 3.3 | 2.8905 | V | ff_cold | 2.4886 | 2.8905 | met on the schematic |
-| gain error at 15/16 of full scale from the top-plate parasitic against the unit, (15/16)(C_par - u)/u | at least -1, at most 1 | 1.2139 | LSB | ff_cold | 0.82497 | 1.2139 | missed on the schematic |
+| worst on-resistance of the sampling switch over 0 to 1.0 V input (tracking tau under 3.9 ns on the top plate) | at most 450 | 418.57 | ohm | ss_hot | 127.93 | 418.57 | met on the schematic |
+| largest voltage between two terminals of an sg13_hv device of the sampling switch, full-scale input | at most 3.3 | 2.8934 | V | ff_cold | 2.5041 | 2.8934 | met on the schematic |
+| gain error at 15/16 of full scale from the top-plate parasitic against the unit, (15/16)(C_par - u)/u | at least -1, at most 1 | 1.2139 | LSB | ff_cold | 0.82498 | 1.2139 | missed on the schematic |
 | widening of the comparator's rail span from level 1 to level 5 while it decides (0.5 to 0.9 ns after the clock edge, 1 mV input), in % of vdd: at least half of the 12% static widening of the architecture's level weights | at least 6 | 7.0398 | % | ss_hot | 7.0398 | 7.0926 | met on the schematic |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -98,15 +106,15 @@ Figures of the adc bench in the same run:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| CPU time of the adc run in ngspice (s) | 1,258 | 1,308 | 1,167 | 1,307 | 1,238 |
-| time points | 41,139 | 40,959 | 40,023 | 44,752 | 42,849 |
-| Newton iterations a point | 3.78 | 4.00 | 3.86 | 3.75 | 3.71 |
-| DC error over conversions 21 to 32 (LSB) | 1.00 | 1.08 | 0.75 | 1.92 | 1.08 |
+| CPU time of the adc run in ngspice (s) | 1,916 | 2,030 | 2,172 | 2,437 | 2,084 |
+| time points | 41,194 | 41,050 | 39,970 | 44,690 | 43,000 |
+| Newton iterations a point | 3.77 | 4.00 | 3.87 | 3.74 | 3.71 |
+| DC error over conversions 21 to 32 (LSB) | 1.00 | 1.08 | 0.75 | 1.17 | 1.08 |
 | bits missed over conversions 21 to 32 | 0 | 0 | 0 | 0 | 0 |
 | settle_conv | 9 | 5 | 5 | 9 | 9 |
 | lowest level, conversions 21 to 32 | 1 | 4 | 4 | 1 | 1 |
 | highest level, conversions 21 to 32 | 1 | 5 | 5 | 1 | 1 |
-| supply current, conversions 21 to 32 (uA) | 132 | 202 | 205 | 156 | 172 |
+| supply current, conversions 21 to 32 (uA) | 133 | 202 | 206 | 157 | 173 |
 | model against transistors (LSB) | 1 | 1 | 1 | 1 | 0 |
 
 ## Running it
