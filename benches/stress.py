@@ -28,14 +28,6 @@ CODE_TOLERANCE = 4
 SAVE_WIDTH = 20
 
 
-def netlist_text(deck_text):
-    """The deck, the subcircuits that it includes, the cells that signoff supplies and the standard cells."""
-    paths = [DECK.parent / name.strip("'\"") for name in re.findall(r"(?im)^\.include\s+(\S+)", deck_text)]
-    texts = [deck_text] + [path.read_text() for path in paths]
-    texts += [Path(os.environ["SIGNOFF_NETLIST"]).read_text(), run.stdcell_library().read_text()]
-    return "\n".join(texts)
-
-
 def save_lines(names):
     """save commands for the vectors, a few to a line."""
     names = list(dict.fromkeys(names))
@@ -51,9 +43,10 @@ def main():
 
     # Find every sg13_lv device of the analog part and the sequencer's latches
     try:
-        text = netlist_text(deck_text)
-        found = stress.under(stress.devices(text), [CIRCUIT])
-        latches = adc.latches(text, run.stdcell_library().read_text(), path=SEQUENCER)
+        library = run.stdcell_library().read_text()
+        text = run.with_includes(DECK, deck_text, os.environ["SIGNOFF_NETLIST"])
+        found = stress.under(stress.devices(text + "\n" + library), [CIRCUIT])
+        latches = adc.latches(text, library, path=SEQUENCER)
     except (OSError, WaveError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1

@@ -29,22 +29,25 @@ def stdcell_library():
         / "sg13g2_stdcell.spice"
 
 
+def with_includes(deck, deck_text, *extra):
+    """The deck's text followed by the files that it includes and by the extra files."""
+    paths = [Path(deck).parent / name.strip("'\"") for name in re.findall(r"(?im)^\.include\s+(\S+)", deck_text)]
+    return "\n".join([deck_text] + [Path(path).read_text() for path in paths + list(extra)])
+
+
 def logic_registers(deck, deck_text, **options):
     """The registers of the logic, from the deck, the subcircuits that it includes and the logic netlist."""
-    paths = [Path(deck).parent / name.strip("'\"") for name in re.findall(r"(?im)^\.include\s+(\S+)", deck_text)]
     if not LOGIC.exists():
         raise WaveError(f"no logic netlist at {LOGIC}; run make logic")
-    texts = [deck_text] + [path.read_text() for path in paths + [LOGIC]]
-    return adc.registers("\n".join(texts), stdcell_library().read_text(), **options)
+    return adc.registers(with_includes(deck, deck_text, LOGIC), stdcell_library().read_text(), **options)
 
 
 def sequencer_checks(deck, deck_text):
     """The flip-flops (there may be none) and the latches of the sequencer that the deck simulates as
     transistors."""
-    paths = [Path(deck).parent / name.strip("'\"") for name in re.findall(r"(?im)^\.include\s+(\S+)", deck_text)]
     if not SEQUENCER.exists():
         raise WaveError(f"no sequencer netlist at {SEQUENCER}; run make logic")
-    text = "\n".join([deck_text] + [path.read_text() for path in paths + [SEQUENCER]])
+    text = with_includes(deck, deck_text, SEQUENCER)
     library = stdcell_library().read_text()
     return adc.registers(text, library, outputs=(), required=False), adc.latches(text, library)
 
