@@ -76,8 +76,9 @@ adjacent levels it holds that pair and alternates between them every four conver
 pair by one level when two blocks at one of its levels contradict it.
 
 en low holds the sequencer in reset and the level at 3. The first falling ck_sam edge after en rises starts
-conversion 1, whether en rose while ck_sam was high or low. The bootstrap pumps need about four ck_sam
-periods to reach their level, so start ck_sam at least 400 ns before en rises.
+conversion 1, whether en rose while ck_sam was high or low. The bootstrap pumps need about twelve ck_sam
+periods to reach their level at the slow corners (Design review, finding 35), so start ck_sam at least
+1.2 us before en rises. A conversion taken sooner samples a fast-moving input late.
 
 Trim procedure
 --------------
@@ -99,33 +100,44 @@ The whole-converter bench drives vref from 1.0 V through 1 ohm.
 Electrical characteristics
 --------------------------
 
-Figures of the clean CI run of commit c0daa5d, 2026-12-24, over the five corners (tt; ss at 1.08 V,
--40 C and 105 C; ff at 1.32 V, -40 C and 105 C). Transistor figures come from the schematic with the
-booster and sinker extracted, except the extracted decision time of the core configuration.
+Figures of the clean CI run of commit 37b3ded, 2026-12-25, over the five corners (tt; ss at 1.08 V,
+-40 C and 105 C; ff at 1.32 V, -40 C and 105 C), the run that the README's results come from.
+Transistor figures come from the schematic with the booster and sinker extracted, except the extracted
+decision time of the core configuration. Rows whose source is "schematic core" are whole-converter
+figures with the comparator and delay line from their schematics; with both drawn the slow corners
+behave otherwise (Limitations).
 
-=====================================================  =======  =======  =======  ======  ===========
-Parameter                                              Minimum  Typical  Maximum  Unit    Source
-=====================================================  =======  =======  =======  ======  ===========
-DC error after lock, offset removed                    0.83     1.08     1.25     LSB     schematic
-Bits late after lock                                   0        0        0                schematic
-Conversion from which the level holds                  5        9        9                schematic
-Locked level, fast corners                             1        1        1                schematic
-Locked level, slow corners                             4                 5                schematic
-Supply current, 10 MS/s                                         136      211      uA      schematic
-Comparator decision, 1 mV, level 3, slow               1.18              1.20     ns      schematic
-Comparator decision, 1 mV, level 3, slow               1.66              1.72     ns      extracted
-Offset after trim, levels 1 and 5                      0.11              2.23     LSB     schematic
-Trim range, smaller side                               37.4              67.6     mV      schematic
-Largest lv device voltage, 1.32 V, level 5                                1.499   V       schematic
-Switch on-resistance                                   128               423      ohm     schematic
-Gain error at 15/16 of full scale                      0.82              1.21     LSB     schematic
-Near-Nyquist SNDR, -0.5 dBFS                           60.3     60.8     61.1     dB      model
-Model against transistor codes                         0                 1        LSB     model
-=====================================================  =======  =======  =======  ======  ===========
+======================================================================  =======  =======  =======  ======  ==============
+Parameter                                                               Minimum  Typical  Maximum  Unit    Source
+======================================================================  =======  =======  =======  ======  ==============
+DC error after lock, offset removed                                     0.75     1.00     1.17     LSB     schematic core
+Bits late after lock                                                    0        0        0                schematic core
+Conversion from which the level holds                                   5        9        9                schematic core
+Locked level, fast corners                                              1        1        1                schematic core
+Locked level, slow corners, depends on the codes converted                                5                schematic core
+Supply current, 10 MS/s                                                          133      206      uA      schematic core
+Comparator decision, 1 mV, level 3, slow, one inverter on each output   1.18              1.20     ns      schematic
+Comparator decision, 1 mV, level 3, slow, one inverter on each output   1.66              1.72     ns      extracted
+Offset after trim, levels 1 and 5                                       0.11              2.23     LSB     schematic
+Trim range, smaller side                                                37.6              67.6     mV      schematic
+Largest lv device voltage, 1.32 V, level 5                                                1.499    V       schematic
+Switch on-resistance                                                    128               419      ohm     schematic
+Gain error at 15/16 of full scale                                       0.82              1.21     LSB     schematic
+Near-Nyquist SNDR, -0.5 dBFS                                            60.4     60.8     61.1     dB      model
+Model against transistor codes                                          0                 1        LSB     model
+======================================================================  =======  =======  =======  ======  ==============
+
+At the slow corners the locked level depends on the codes converted. At ss_hot, deoc at level 3 rises
+70.42 ns after sampling for the fastest code (T(3) + Td, Timing sweep), inside the 1 ns margin past the
+70 ns window that the timing plan asks for, so whether level 3 counts as slow depends on the codes, and
+the loop can hold levels 3 and 4 instead of 4 and 5. In this run both slow corners held levels 4 and 5.
+
+The decision rows load each comparator output with one inverter, as the comparator bench does. In the
+macro the sequencer's gates load each output more, so the decision there is slower.
 
 The largest lv device voltage is taken over every sg13_lv device of the analog part during a full-scale
 conversion of each sign at the top code and the DAC reset that ends it, with the sequencer on
-transistors, in the CI run of commit 37b3ded (2026-12-25). It lies on the comparator's input pair.
+transistors. It lies on the comparator's input pair.
 
 The offset before trim is shown in the trim curve below; its sigma was 4.29 mV over 40 seeds at tt.
 
@@ -161,16 +173,19 @@ Limitations
 
 These figures are not met or not yet shown, and stand in the project's pending list:
 
-- The gain error at 15/16 of full scale is 1.00 LSB at typical and 1.17 LSB at ff_hot, against the 1 LSB
-  budget, because the top-plate parasitic with the real comparator is 31 to 34 fF against a unit of
-  14 to 15 fF.
+- The gain error at 15/16 of full scale is up to 1.21 LSB (ff_cold), against the 1 LSB budget, because
+  the top-plate parasitic with the real comparator is 31 to 34 fF against a unit of 14 to 15 fF.
 - The level moves the conversion time less than planned: T(1)/T(5) is 1.11 at ss_cold and 1.08 at
-  ss_hot, and at ss_hot level 3 is in time by a margin of less than 1 ns for the fastest code. The slow
-  corners still lock two or more levels above the fast ones.
+  ss_hot, and at ss_hot level 3 is late by less than 1 ns for the fastest code. The slow corners still
+  lock two or more levels above the fast ones.
 - The raw offset sigma of the comparator is 4.29 mV over 40 seeds at typical, against 4 mV. The trimmed
   offset meets its limit over the eight samples of every corner.
-- The comparator and delay line are simulated from their schematics in the whole-converter bench; the
-  booster and sinker are extracted from their layouts.
+- With the drawn comparator and delay line the slow corners are late at every level, so the loop stays at
+  level 5 and the level-settling row fails at ss_cold and ss_hot. Every bit still resolves before the next
+  sample. Drawn, the comparator adds about 5 ns to a slow-corner conversion and Td grows 10 to 12%, which
+  puts T(5) + Td of 66.4 to 68.1 ns (Timing sweep) past the 70 ns window, while T(5) stays under 63 ns.
+  The whole-converter bench runs these two blocks from their schematics, with the booster and sinker
+  extracted, so its rows marked schematic core do not show this.
 - The model's conversion time at level 5 is 1.8 to 2.7 ns shorter than on transistors, so the model's
   loop settles one level lower at the slow corners. Its codes, which the model agreement row compares,
   do not depend on the level while every conversion is in time.

@@ -286,8 +286,9 @@ of the model and in the flow of the logic. Those without a fix stand in the pend
      - The switch pumps settle in about 12 clock periods at ss_cold, while conversion 1 starts after
        four; on-resistance at 1.0 V input is 298 ohm at the sixth track against 226 ohm settled.
      - minor
-     - None needed (under 450 ohm). The switch bench reads the sixth track, so its figure is the pessimistic
-       one and its hold margin the optimistic one.
+     - None needed in the circuit (under 450 ohm); the datasheet asks for ck_sam to start 1.2 us before en
+       rises. The switch bench reads the sixth track, so its figure is the pessimistic one and its hold
+       margin the optimistic one.
      - Characterisation of the model (switch deck), switch bench.
    * - 36
      - The model's sequencer switches in zero time apart from its delay cells, so the model's conversion is

@@ -51,18 +51,20 @@ took 102 and 115 CPU seconds at ss_cold on this machine (signoff sim, 2026-12-25
 corners.
 
 The comparator, booster, sinker and delay line are drawn by one KLayout script and pass DRC, LVS and
-extraction in the core configuration, where the extracted comparator decides in 1.66 and 1.72 ns at
-ss_cold and ss_hot against the 2 ns limit. The whole converter still simulates the comparator and delay
-line from their schematics, because drawn they add about 5 ns to a slow-corner conversion, which would
-make level 5 late there. A real-number model of the analog part, with its parameters characterised on
-transistors at each corner, runs the SNDR row, the trim search and the long records, and the logic
-bench runs the sequencer's RTL around it. The logic goes through the stock OpenROAD flow with no
-violation and positive slack at the slow and fast corners.
+extraction in the core configuration, where the extracted comparator with one inverter on each output
+decides in 1.66 and 1.72 ns at ss_cold and ss_hot against the 2 ns limit. The whole converter simulates
+the comparator and delay line from their schematics. A real-number model of the analog part, with its
+parameters characterised on transistors at each corner, runs the SNDR row, the trim search and the long
+records, and the logic bench runs the sequencer's RTL around it. The logic goes through the stock
+OpenROAD flow with no violation and positive slack at the slow and fast corners.
 
 What does not work: the gain error at 15/16 of full scale is up to 1.21 LSB against 1, the level moves
 the conversion time less than the architecture plans (T(1)/T(5) of 1.11 and 1.08 at the slow corners in
 the timing sweep), the planted noise fault does not bring the SNDR below its limit, and the raw
-comparator offset sigma is 4.29 mV against 4 mV. The converter is not yet simulated on its drawn core.
+comparator offset sigma is 4.29 mV against 4 mV. With the drawn comparator and delay line the slow
+corners are late at every level (about 5 ns more a conversion and 10 to 12% more Td put T(5) + Td past
+70 ns), so the loop stays at level 5 and the level-settling row fails at ss_cold and ss_hot, though every
+bit still resolves before the next sample.
 Every open item is listed in `signoff/pending`, which CI prints. The datasheet is doc/datasheet.rst.
 
 ## Results
@@ -101,6 +103,9 @@ The first table is the spec/table.md that `signoff run signoff/bresar.toml` wrot
 |---|---|---|---|---|---|---|---|
 | decision time with 1 mV input about the trip point at level 3, the lowest level that the level-gap rows leave to the slow corner, comparator and its banks extracted | at most 2 | 1.7228 | ns | ss_hot | 1.6632 | 1.7228 | met |
 | delay of the end-of-conversion delay line, eoc rising to deoc rising (Td), schematic or extracted | no limit | 6.6757 | ns | tt | 4.0102 | 12.715 | measured (stretch) |
+
+Both decision-time rows load each comparator output with one inverter, as the comparator bench does. In
+the macro the sequencer's gates load each output more, so the decision there is slower.
 
 Figures of the adc bench in the same run:
 
