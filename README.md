@@ -48,7 +48,9 @@ CPU seconds of the budget. Each adc corner took 1,916 to 2,437 CPU seconds in ng
 (5,670 s wall, 10,836 CPU seconds), so this machine ran the same simulation 1.5 to 1.9 times slower. The
 stress bench over real conversions took 1,319 CPU seconds at the five corners. The bench that it replaced
 took 102 and 115 CPU seconds at ss_cold on this machine (signoff sim, 2026-12-25), about 550 s for five
-corners.
+corners. The two-core rehearsal of commit dc712ae, which changes only documents, gave the same figures
+in 6,831 s wall (inside the 120 minutes) and 13,026 CPU seconds (still over the budget), with adc corners
+of 1,394 to 1,559 CPU seconds (ff_cold over its 25 CPU-minutes) and the stress bench at 1,280 s in all.
 
 The comparator, booster, sinker and delay line are drawn by one KLayout script and pass DRC, LVS and
 extraction in the core configuration, where the extracted comparator with one inverter on each output
